@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+"""Pulse-width trim bench"""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+from ctdsm import kit, pulse  # noqa: E402
+from ctdsm.measure import RecordError  # noqa: E402
+
+MIDDLE_CODE = 16
+SUPPLIES = (1.62, 1.8, 1.98)
+TEMPERATURES = (-20, 100)
+
+
+def report(label, found):
+    print(f"trim: {label}: width {found['width'] * 1e9:.3f} ns, charge width {found['charge_width'] * 1e9:.3f} ns, "
+          f"start delay {found['start_delay'] * 1e9:.2f} ns", flush=True)
+
+
+def main():
+    header, netlist, folder = kit.bench_files("trim")
+    folder.mkdir(parents=True, exist_ok=True)
+    search_vdd, search_temp = pulse.SEARCH_VDD, pulse.SEARCH_TEMP
+
+    # width before the trim
+    print(f"trim: middle code {MIDDLE_CODE} with trim_half high at {search_vdd} V and {search_temp} C", flush=True)
+    untrimmed = pulse.measure(header, netlist, folder / "untrimmed", search_vdd, search_temp, MIDDLE_CODE, 1)
+    report("untrimmed", untrimmed)
+
+    # search with trim_half low, then trim_half high
+    print(f"trim: SAR search at {search_vdd} V and {search_temp} C", flush=True)
+    code = pulse.search(header, netlist, folder / "search", search_vdd, search_temp)
+    print(f"trim: code {code}, trim_half high from here", flush=True)
+
+    # trimmed width over supply at 27 C
+    supply = {}
+    for vdd in SUPPLIES:
+        supply[vdd] = pulse.measure(header, netlist, folder / f"supply_{vdd}", vdd, search_temp, code, 1)
+        report(f"{vdd} V, {search_temp} C", supply[vdd])
+
+    # trimmed width over temperature at 1.8 V
+    drift = {}
+    for temp in TEMPERATURES:
+        drift[temp] = pulse.measure(header, netlist, folder / f"temp_{temp}", search_vdd, temp, code, 1)
+        report(f"{search_vdd} V, {temp} C", drift[temp])
+
+    nominal = supply[search_vdd]
+    print(f"code = {code}")
+    print(f"pw_error_pct = {pulse.worst_error_pct(found['width'] for found in supply.values()):.4f}")
+    print(f"pw_untrimmed_error_pct = {pulse.error_pct(untrimmed['width']):.4f}")
+    print(f"pw_drift_pct = {pulse.drift_pct([found['width'] for found in drift.values()], nominal['width']):.4f}")
+    print(f"pw_ns = {nominal['width'] * 1e9:.4f}")
+    print(f"pw_untrimmed_ns = {untrimmed['width'] * 1e9:.4f}")
+    print(f"charge_width_ns = {nominal['charge_width'] * 1e9:.4f}")
+    for vdd, found in supply.items():
+        print(f"pw_{str(vdd).replace('.', 'v')}_ns = {found['width'] * 1e9:.4f}")
+        print(f"charge_width_{str(vdd).replace('.', 'v')}_ns = {found['charge_width'] * 1e9:.4f}")
+    for temp, found in drift.items():
+        name = f"m{-temp}" if temp < 0 else str(temp)
+        print(f"pw_{name}c_ns = {found['width'] * 1e9:.4f}")
+        print(f"charge_width_{name}c_ns = {found['charge_width'] * 1e9:.4f}")
+    print(f"start_delay_ns = {nominal['start_delay'] * 1e9:.4f}")
+    print(f"core_supply_ua = {nominal['supply_current'] * 1e6:.3f}")
+    print(f"idac_ua = {nominal['dac_current'] * 1e6:.3f}")
+
+    if code in (0, 2 ** pulse.BITS - 1):
+        raise SystemExit(f"trim: the search ended at code {code}, the end of the bank, so the range is exhausted")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RecordError as error:
+        raise SystemExit(f"trim: {error}") from None

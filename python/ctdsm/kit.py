@@ -1,0 +1,83 @@
+"""SKY130 model headers and ngspice runs for the project's own scripts."""
+
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+CORNERS = {
+    "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "nom", "cap": "nom"},
+    "slow": {"process": "ss", "vdd": 1.62, "temp": -20, "res": "high", "cap": "high"},
+    "fast": {"process": "ff", "vdd": 1.98, "temp": 100, "res": "low", "cap": "low"},
+}
+
+
+def library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("PDK_ROOT is not set")
+    path = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing")
+    return path
+
+
+def _section(path, name):
+    match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
+    if not match:
+        raise SystemExit(f"{path} has no section {name}")
+    for line in match[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith(".param"):
+            yield line
+
+
+def header(process="tt", res="nom", cap="nom", temp=27, mismatch=False):
+    """Model cards for one corner, written out as .include lines.
+
+    Reading the files directly instead of through .lib saves about ten seconds a run.
+    """
+    lines = list(_section(library(), process + ("_mm" if mismatch else "")))
+    text = "\n".join(lines)
+    if res != "nom":
+        text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
+        text = text.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
+    return text + f"\n.temp {temp}\n"
+
+
+def corner_header(name):
+    corner = CORNERS[name]
+    return header(corner["process"], corner["res"], corner["cap"], corner["temp"])
+
+
+def run(deck, folder=None, timeout=1800):
+    """Run a deck in batch mode on one thread and return its output. Any error stops the caller."""
+    folder = Path(folder or tempfile.mkdtemp(prefix="ctdsm-"))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    output = done.stdout + done.stderr
+    errors = [line for line in output.split("\n") if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
+    if done.returncode != 0 or errors:
+        raise RuntimeError(f"ngspice failed in {folder}: {errors[:2] or done.returncode}")
+    return output
+
+
+def bench_files(bench):
+    """The corner's model header, the cells' netlist and the run folder that signoff gives a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"{bench}: {', '.join(missing)} not set; run this bench through signoff")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise SystemExit(f"{bench}: {os.environ[name]} is missing")
+    return tuple(Path(os.environ[name]) for name in names)
