@@ -62,7 +62,35 @@ a second-order NTF exactly onto the FLRZ pulse with the `control` package.
 
 ## Results
 
-RESULTS
+All figures below come from one `signoff run signoff/ctdsm.toml`, run by `.ci/run` in a fresh clone
+of commit afe1cb4 on this machine. Every analog block was simulated from its schematic, since nothing
+is drawn yet; the limits are the specification's. The rows that the model, the trim search's logic
+and its flow judge are open, and stand in `signoff/pending`.
+
+| Row | Limit | Worst | Where | Range over corners | Status |
+|---|---|---|---|---|---|
+| DC error at 0.25 FS, typical (dc_error_tt) | at most 1% FS | 0.048% FS | tt | | met, schematic |
+| DC error at 0.25 FS (dc_error) | at most 1% FS | 0.23% FS | slow | 0.024 to 0.23 | met, schematic |
+| Integrator output headroom, typical (headroom_tt) | at least 0.2 V | 0.58 V | tt | | met, schematic |
+| Integrator output headroom (headroom) | at least 0.2 V | 0.47 V | slow | 0.47 to 0.58 | met, schematic |
+| Start-up after the supply ramp (startup) | at most 64 cycles | 12 cycles | slow | 4 to 12 | met, schematic |
+| Supply power at typical (power) | at most 800 uW | 665 uW | tt | | met, schematic |
+| First integrator, differential phase margin (pm_int1_dm) | at least 55 deg | 62.9 deg | fast | 62.9 to 75.9 | met, schematic |
+| First integrator, CMFB phase margin (pm_int1_cm) | at least 55 deg | 63.4 deg | fast | 63.4 to 69.4 | met, schematic |
+| Second integrator, differential phase margin (pm_int2_dm) | at least 55 deg | 76.8 deg | fast | 76.8 to 78.5 | met, schematic |
+| Second integrator, CMFB phase margin (pm_int2_cm) | at least 55 deg | 68.4 deg | fast | 68.4 to 71.4 | met, schematic |
+| Input-referred noise, 20 Hz to 20 kHz, 100 C (noise, a .noise estimate) | at most 16 uVrms | 14.9 uVrms | slow | 13.4 to 14.9 | met, schematic |
+| Pulse width after trim over supply (pw_trimmed) | at most 2% | 0.83% | fast | 0.68 to 0.83 | met, schematic |
+| The same in 20 mismatch samples (pw_trimmed_mismatch) | at most 2% | 1.80% | tt, sample 18 | 0.31 to 1.80 | met, schematic |
+| Pulse width before trim, middle code (pw_untrimmed, reported) | none | 8.1% | tt | 8.1 to 38.9 | measured, schematic |
+| Spread before trim, mismatch (pw_untrimmed_mismatch, reported) | none | 8.4% | tt | 7.4 to 8.8 | measured, schematic |
+| Trimmed width drift to -20 C or 100 C (pw_temp_drift, reported) | none | 4.7% | tt | 4.6 to 4.8 | measured, schematic |
+| Charge per pulse from 40% to 60% duty (charge_duty) | at most 0.5% | 0.051% | fast | 0.033 to 0.051 | met, schematic |
+| SNDR at -6 dBFS (sndr), jitter loss, model agreement | | | | | open: no model yet |
+| Trim search bench, reset test, flow routing and slack | | | | | open: no logic yet |
+
+The same run printed the trim codes 12 (tt), 1 (slow) and 29 (fast), and OTA1's least output-device
+current over the record, 18.7 uA at slow.
 
 ## Using the project
 
@@ -101,7 +129,10 @@ noise analysis, so these figures are estimates from `.noise`.
 
 ## Cost
 
-COST
+The whole sign-off run above took 23 min 41 s of wall time (135 min of CPU) on this machine's
+8 cores, inside the 30-minute aim. One `loop` run, trim search included, takes about 14 to 15 minutes
+on one core (`signoff sim signoff/ctdsm.toml loop --corner tt -j 1`, three corners run side by side);
+it simulates 64.5 us of the whole modulator in about 105,000 time steps.
 
 ## Design notes
 
