@@ -21,6 +21,7 @@ coefficients: $(VENV)/done
 # the typical loop: trim, start-up and a DC input of 0.25 FS
 loop: $(VENV)/done
 	signoff sim signoff/ctdsm.toml loop --corner tt --out build/loop-tt -j 1
+	@grep -h "^bitstream" build/loop-tt/spec/loop/tt/command.log
 
 # regenerate the committed gm/ID and delay tables
 tables: $(VENV)/done

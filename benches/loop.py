@@ -29,8 +29,7 @@ PROBES = ["v(vdd)", "v(clk)", "v(dout)", "v(pulse)", "v(xdut.x1p)", "v(xdut.x1n)
 
 
 def trim_sources(code):
-    bits = [(code >> bit) & 1 for bit in range(5)]
-    lines = [f"vtrim{bit} trim{bit} 0 pwl(0 0 {RAMP} {{vdd*{value}}})" for bit, value in enumerate(bits)]
+    lines = [f"vtrim{bit} trim{bit} 0 pwl(0 0 {RAMP} {{vdd*{value}}})" for bit, value in enumerate(pulse.code_bits(code))]
     return "\n".join(lines + [f"vtrimhalf trim_half 0 pwl(0 0 {RAMP} {{vdd}})"])
 
 
@@ -76,6 +75,7 @@ ctoolong too_long 0 20f
 
 xdut vdd 0 inp inn vcm ibias clk trim4 trim3 trim2 trim1 trim0 trim_half strobe dout pulse strobe_d too_long ctdsm
 
+* Gear integration, because the trapezoidal rule rings in the summing-node currents after each switch edge.
 .options method=gear
 .tran 0.2n {stop} 0 1n uic
 .save {' '.join(PROBES)}
