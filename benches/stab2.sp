@@ -43,16 +43,16 @@ cwireoutn outn 0 20f
 * second integrator, rebuilt with probes at the OTA inputs
 XR2P x1p sp 0 sky130_fd_pr__res_high_po W=0.69 L=423.5
 XR2N x1n sn 0 sky130_fd_pr__res_high_po W=0.69 L=423.5
-XRZP sp zp 0 sky130_fd_pr__res_high_po W=0.69 L=139.0
-XRZN sn zn 0 sky130_fd_pr__res_high_po W=0.69 L=139.0
-XC2P1 zp outp sky130_fd_pr__cap_mim_m3_1 W=24.345 L=24.345
-XC2P2 zp outp sky130_fd_pr__cap_mim_m3_1 W=24.345 L=24.345
-XC2P3 zp outp sky130_fd_pr__cap_mim_m3_1 W=24.345 L=24.345
-XC2P4 zp outp sky130_fd_pr__cap_mim_m3_1 W=24.345 L=24.345
-XC2N1 zn outn sky130_fd_pr__cap_mim_m3_1 W=24.345 L=24.345
-XC2N2 zn outn sky130_fd_pr__cap_mim_m3_1 W=24.345 L=24.345
-XC2N3 zn outn sky130_fd_pr__cap_mim_m3_1 W=24.345 L=24.345
-XC2N4 zn outn sky130_fd_pr__cap_mim_m3_1 W=24.345 L=24.345
+XRZP sp zp 0 sky130_fd_pr__res_high_po W=0.69 L=153.9
+XRZN sn zn 0 sky130_fd_pr__res_high_po W=0.69 L=153.9
+XC2P1 zp outp sky130_fd_pr__cap_mim_m3_1 W=21.77 L=21.77
+XC2P2 zp outp sky130_fd_pr__cap_mim_m3_1 W=21.77 L=21.77
+XC2P3 zp outp sky130_fd_pr__cap_mim_m3_1 W=21.77 L=21.77
+XC2P4 zp outp sky130_fd_pr__cap_mim_m3_1 W=21.77 L=21.77
+XC2N1 zn outn sky130_fd_pr__cap_mim_m3_1 W=21.77 L=21.77
+XC2N2 zn outn sky130_fd_pr__cap_mim_m3_1 W=21.77 L=21.77
+XC2N3 zn outn sky130_fd_pr__cap_mim_m3_1 W=21.77 L=21.77
+XC2N4 zn outn sky130_fd_pr__cap_mim_m3_1 W=21.77 L=21.77
 xota vdd2 0 gn gp outp outn vcm ib2 cms cmc ota2
 
 * Break the differential loop at the OTA inputs. The n-side probe and injection are
@@ -141,8 +141,25 @@ let ugf_cm_mhz = ugf_cm / 1e6
 let a0_dm_db = 20 * log10(a0_dm)
 let lg_dm_20k_db = 20 * log10(t20k_dm)
 let lg_cm_dc_db = 20 * log10(t0_cm)
-print pm_dm_deg ugf_dm_mhz a0_dm_db lg_dm_20k_db
-print pm_cm_deg ugf_cm_mhz lg_cm_dc_db
+
+* Read the gain margins where the unwrapped phase first reaches -180 deg above the crossover; they
+* stay at 400 dB if it never does up to 1 GHz.
+let unwrappeddm = cph(tdm) * 180 / pi
+let unwrappedcm = cph(tcm) * 180 / pi
+let gm_dm_db = 400
+let gm_cm_db = 400
+let k = length(magdm) - 1
+while k > 0
+  if real(frequency[k]) > ugf_dm & unwrappeddm[k] <= -180 & unwrappeddm[k - 1] > -180
+    let gm_dm_db = -20 * log10(magdm[k])
+  end
+  if real(frequency[k]) > ugf_cm & unwrappedcm[k] <= -180 & unwrappedcm[k - 1] > -180
+    let gm_cm_db = -20 * log10(magcm[k])
+  end
+  let k = k - 1
+end
+print pm_dm_deg gm_dm_db ugf_dm_mhz a0_dm_db lg_dm_20k_db
+print pm_cm_deg gm_cm_db ugf_cm_mhz lg_cm_dc_db
 .endc
 
 .end

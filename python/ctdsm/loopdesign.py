@@ -7,6 +7,8 @@ import control
 import numpy as np
 import scipy.signal
 
+from . import measure, passives
+
 CLOCK_HZ = 5.12e6
 PERIOD = 1 / CLOCK_HZ
 PULSE = 78e-9
@@ -15,6 +17,11 @@ FULL_SCALE = 1.0
 OSR = 128
 OUT_OF_BAND_GAIN = 2.0
 
+# The NTF is designed for RC products 1/0.9 of the nominal ones, so that the loop is about 11% more
+# aggressive at nominal RC. The slow corner's long RC then still gives a mean SQNR above 84 dB, and
+# the fast corner stays stable to -3 dBFS.
+DESIGN_RC = 1 / 0.9
+
 # components of the two integrators
 RIN = 50e3
 C1 = 10e-12
@@ -22,8 +29,12 @@ R2 = 200e3
 # scale of the quantizer input: y swings about 0.8 V differential at -3 dBFS with fast passives
 LOOP_SCALE = 0.15
 
-SLOW_RC = 1.27
-FAST_RC = 0.76
+# RC products of (integ1, integ2) at the slow and fast corners against nominal, from passives.rc_products()
+SLOW_RC = (1.2422, 1.2325)
+FAST_RC = (0.7916, 0.7981)
+
+# tones at -6 dBFS, in cycles of a 65,536-sample record: primes from 1 to 10 kHz
+TONES = (13, 23, 37, 47, 61, 73, 89, 103, 113, 127)
 
 
 def ntf(gain=OUT_OF_BAND_GAIN):
@@ -76,9 +87,14 @@ def loop_ntf(a, b, c, start=START, width=PULSE):
     return control.feedback(control.tf([1], [1], 1), discrete_filter(continuous_filter(a, b, c), start, width))
 
 
-def components(gain=OUT_OF_BAND_GAIN, rin=RIN, c1=C1, r2=R2, scale=LOOP_SCALE):
-    """Integrator values for a loop whose quantizer input is scale times the unit-gain design."""
+def components(gain=OUT_OF_BAND_GAIN, rin=RIN, c1=C1, r2=R2, scale=LOOP_SCALE, design_rc=DESIGN_RC):
+    """Integrator values for a loop whose quantizer input is scale times the unit-gain design.
+
+    The NTF holds for RC products of design_rc times nominal. C1 keeps the first integrator's swing,
+    so C2 and Rz take the whole change.
+    """
     ab, ac = impulse_products(gain)
+    ab, ac = ab * design_rc ** 2, ac * design_rc
     a = PERIOD / (rin * c1)
     b = scale * ab / a
     c = scale * ac / a
@@ -87,8 +103,12 @@ def components(gain=OUT_OF_BAND_GAIN, rin=RIN, c1=C1, r2=R2, scale=LOOP_SCALE):
 
 
 def scaled(values, rc):
-    """Loop coefficients with every RC product multiplied by rc. Rz/R2 is a ratio, so c stays."""
-    return values["a"] / rc, values["b"] / rc, values["c"]
+    """Loop coefficients with the RC products multiplied by rc, one number or (integ1, integ2).
+
+    Rz/R2 is a ratio, so c stays.
+    """
+    first, second = (rc, rc) if np.isscalar(rc) else rc
+    return values["a"] / first, values["b"] / second, values["c"]
 
 
 def simulate(values, amplitude, samples=2**16, rc=1.0, cycles=None, start=START, width=PULSE, dc=0.0):
@@ -110,32 +130,59 @@ def simulate(values, amplitude, samples=2**16, rc=1.0, cycles=None, start=START,
     return bits, first, second
 
 
+def sweep(values, rc, amplitude, tones, samples):
+    """SQNR and the integrators' peaks of the ideal loop for each tone, at one RC end."""
+    results = []
+    for cycles in tones:
+        bits, first, second = simulate(values, amplitude, samples, rc, cycles)
+        results.append((cycles, measure.sndr(bits, OSR, cycles), np.max(np.abs(first)), np.max(np.abs(second))))
+    return results
+
+
 def main():
     parser = argparse.ArgumentParser(description="Print the loop's coefficients and its ideal SQNR at both RC ends.")
     parser.add_argument("--samples", type=int, default=2**16)
+    parser.add_argument("--no-kit", action="store_true", help="use the stored RC ends instead of measuring them")
     args = parser.parse_args()
-    from ctdsm import measure
+
+    # measure the RC ends from the kit
+    ends = {"slow": SLOW_RC, "fast": FAST_RC}
+    if not args.no_kit:
+        print("measuring Rin*C1 and R2*C2 at the slow and fast corners with ngspice", flush=True)
+        products = passives.rc_products(("slow", "fast"))
+        ends = {corner: (found["int1"], found["int2"]) for corner, found in products.items()}
+    for corner, (first, second) in ends.items():
+        print(f"rc_{corner}: integ1 x{first:.4f}, integ2 x{second:.4f} of nominal")
 
     values = components()
     numerator, denominator = ntf()
-    print(f"NTF denominator = {denominator[0]:.6f} {denominator[1]:+.6f} z^-1 {denominator[2]:+.6f} z^-2")
+    print(f"NTF denominator = {denominator[0]:.6f} {denominator[1]:+.6f} z^-1 {denominator[2]:+.6f} z^-2, "
+          f"at RC x{DESIGN_RC:.3f} of nominal")
     for key, unit, scale in (("rin", "kOhm", 1e-3), ("c1", "pF", 1e12), ("r2", "kOhm", 1e-3), ("c2", "pF", 1e12),
                              ("rz", "kOhm", 1e-3), ("idac", "uA", 1e6)):
         print(f"{key} = {values[key] * scale:.4f} {unit}")
     print(f"a = {values['a']:.5f}, b = {values['b']:.5f}, c = {values['c']:.5f}")
+
+    # NTF, SQNR over the tones, and the swing at both ends
+    tones = [round(cycles * args.samples / 2**16) for cycles in TONES]
     unit = components(scale=1.0)
-    for rc in (SLOW_RC, 1.0, FAST_RC):
+    for corner, rc in ends.items():
         response = loop_ntf(*scaled(unit, rc))
         poles = np.abs(control.poles(response))
-        gain = abs(control.evalfr(response, -1))
-        print(f"rc = {rc}: unit-gain NTF out-of-band gain = {gain:.3f}, largest pole = {poles.max():.3f}")
-        for amplitude in (0.5, 0.707):
-            print(f"running the ideal loop at RC x{rc}, {20 * math.log10(amplitude):.1f} dBFS", flush=True)
-            cycles = max(1, round(args.samples / (2 * OSR) / 3))
-            bits, first, second = simulate(values, amplitude, args.samples, rc, cycles)
-            sqnr = measure.sndr(bits, OSR, cycles)
-            print(f"rc = {rc}, amplitude = {amplitude}, sqnr_db = {sqnr:.2f}, x1_peak = {np.max(np.abs(first)):.3f}, "
-                  f"y_peak = {np.max(np.abs(second)):.3f}")
+        print(f"{corner}: NTF out-of-band gain = {abs(control.evalfr(response, -1)):.3f}, largest pole = {poles.max():.3f}")
+        print(f"{corner}: running the ideal loop at -6 dBFS, {len(tones)} tones", flush=True)
+        results = sweep(values, rc, 0.5, tones, args.samples)
+        for cycles, sqnr, first, second in results:
+            print(f"{corner}: tone {cycles * CLOCK_HZ / args.samples / 1e3:5.2f} kHz, sqnr_db = {sqnr:.2f}, "
+                  f"x1_peak = {first:.3f} V, y_peak = {second:.3f} V")
+        sqnrs = [sqnr for _, sqnr, _, _ in results]
+        worst = min(results, key=lambda result: result[1])
+        print(f"{corner}: mean_sqnr_db = {np.mean(sqnrs):.2f}, worst tone {worst[0] * CLOCK_HZ / args.samples / 1e3:.2f} kHz "
+              f"at {worst[1]:.2f} dB")
+    print("fast: running the ideal loop at -3 dBFS", flush=True)
+    loud = sweep(values, ends["fast"], 0.707, tones[1::4], args.samples)
+    print(f"fast: -3 dBFS mean_sqnr_db = {np.mean([sqnr for _, sqnr, _, _ in loud]):.2f}, "
+          f"x1_peak = {max(first for _, _, first, _ in loud):.3f} V, y_peak = {max(second for *_, second in loud):.3f} V")
 
 
 if __name__ == "__main__":
