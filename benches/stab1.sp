@@ -15,14 +15,29 @@ vreference reference 0 {reference_volts}
 xreference vddb reference ibias 0 bias_reference
 xbias vddb 0 ibias ib1 ib2 ibflrz ibdac bias
 
-* bias diodes of the pulse generator and the DAC cells
+* bias diode of the pulse generator
 XMFLRZ ibflrz ibflrz 0 0 sky130_fd_pr__nfet_01v8 W=12 L=4 nf=4 ad=1.74 as=2.61 pd=7.16 ps=10.74
-XMDAC ibdac ibdac vddb vddb sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=7.25 pd=23.16 ps=28.95
 
-* input at VCM through the source impedance
-vinputp inputp 0 0.9
+* DAC cells on the summing nodes, dumping into VCM (dacstate 0) or in the D = 1 pulse, P source into
+* vgn and N sink from vgp (dacstate 1)
+.param dacstate = 0
+vup up 0 {vdd * dacstate}
+vupb upb 0 {vdd * (1 - dacstate)}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vdump dump 0 {vdd * (1 - dacstate)}
+vdumpb dumpb 0 {vdd * dacstate}
+xdac vddb 0 ibdac up upb dn dnb dump dumpb vgp vgn vcm dac_cell
+
+* Input at VCM, or with the DAC on, 2 Idac Rin of DC as in the noise bench, so that OTA1 holds its
+* summing nodes. A noiseless servo of +-30 mV, filtered far below the band, trims the rest.
+bdcp dcp 0 v = 0.9 + dacstate * 1.25 * (1 - reference_tc * (temper - 27))
+bdcn inputn 0 v = 0.9 - dacstate * 1.25 * (1 - reference_tc * (temper - 27))
+bservo servo 0 v = 0.03 * tanh((v(outp) - v(outn)) / 0.03)
+rservo servo servofiltered 1e9 noisy=0
+cservo servofiltered 0 1
+einjectp inputp dcp servofiltered 0 1
 rinputp inputp inp 100
-vinputn inputn 0 0.9
 rinputn inputn inn 100
 
 * first integrator, rebuilt with probes at the OTA inputs
@@ -45,10 +60,6 @@ XC1N6 vgn outn sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
 XC1N7 vgn outn sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
 XC1N8 vgn outn sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
 xota vdd1 0 gn gp outp outn vcm ib1 cms cmc ota1
-
-* DAC cell output capacitance, 0.2 pF a side, until the DAC cell exists
-XCDACP vgp 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
-XCDACN vgn 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 
 * wire loads as in the top level
 cwirevgp vgp 0 25f
@@ -86,44 +97,48 @@ let ota1_supply_ua = -supply1 * 1e6
 let out_cm_v = outcommon
 print ota1_supply_ua out_cm_v
 
-* differential loop, voltage then current injection
-alter vprobep acmag = 0.5
-alter vproben acmag = 0.5
-ac dec 20 1 1g
-alter vprobep acmag = 0
-alter vproben acmag = 0
-alter iinjectp acmag = 0.5
-alter iinjectn acmag = 0.5
-ac dec 20 1 1g
-alter iinjectp acmag = 0
-alter iinjectn acmag = 0
+* Run both DAC states, and judge the lower margin. Each state's four AC runs are the plots
+* acN to acN+3: differential voltage and current injection, then CMFB voltage and current.
+foreach state 0 1
+  alterparam dacstate = $state
+  reset
+  alter vprobep acmag = 0.5
+  alter vproben acmag = 0.5
+  ac dec 20 1 1g
+  alter vprobep acmag = 0
+  alter vproben acmag = 0
+  alter iinjectp acmag = 0.5
+  alter iinjectn acmag = 0.5
+  ac dec 20 1 1g
+  alter iinjectp acmag = 0
+  alter iinjectn acmag = 0
+  alter vprobec acmag = 1
+  ac dec 20 1 1g
+  alter vprobec acmag = 0
+  alter iinjectc acmag = 1
+  ac dec 20 1 1g
+  alter iinjectc acmag = 0
+end
 
-* CMFB loop, voltage then current injection
-alter vprobec acmag = 1
-ac dec 20 1 1g
-alter vprobec acmag = 0
-alter iinjectc acmag = 1
-ac dec 20 1 1g
+* Gain margins are read where the unwrapped phase first reaches -180 deg above the crossover, and
+* stay at 400 dB if it never does up to 1 GHz.
 
-* Middlebrook's general feedback theorem: T = (Tv*Ti - 1)/(Tv + Ti + 2), with Tv = -v(return)/v(forward)
-* under voltage injection and Ti = i(return)/i(forward) under current injection
+* margins with dacstate 0, from plots ac1, ac2 and ac3
 let tvdm = -(ac1.v(vgp) - ac1.v(vgn)) / (ac1.v(gp) - ac1.v(gn))
 let forwarddm = -ac2.i(vprobep) - ac2.i(vproben)
+let tvcm = -ac3.v(cms) / ac3.v(cmc)
+let forwardcm = -ac4.i(vprobec)
+let gainota = abs((ac1.v(outp) - ac1.v(outn)) / (ac1.v(gn) - ac1.v(gp)))
 let tidm = (1 - forwarddm) / forwarddm
 let tdm = (tvdm * tidm - 1) / (tvdm + tidm + 2)
-let tvcm = -ac3.v(cms) / ac3.v(cmc)
-let forwardcm = -i(vprobec)
 let ticm = (1 - forwardcm) / forwardcm
 let tcm = (tvcm * ticm - 1) / (tvcm + ticm + 2)
-
-* Phases are wrapped to -360..0 at the crossover. The broken loops must have no right-half-plane
-* pole for these margins to hold; the CMFB loop's phase must fall from 0 at DC, not rise.
 let magdm = abs(tdm)
 let phasedm = ph(tdm) * 180 / pi
 let magcm = abs(tcm)
 let phasecm = ph(tcm) * 180 / pi
-let gainota = abs((ac1.v(outp) - ac1.v(outn)) / (ac1.v(gn) - ac1.v(gp)))
-
+let unwrappeddm = cph(tdm) * 180 / pi
+let unwrappedcm = cph(tcm) * 180 / pi
 meas ac ugf_dm when magdm = 1 fall = last
 meas ac phase_dm find phasedm at = ugf_dm
 meas ac ugf_cm when magcm = 1 fall = last
@@ -131,22 +146,91 @@ meas ac phase_cm find phasecm at = ugf_cm
 meas ac a0_dm find gainota at = 1
 meas ac t0_cm find magcm at = 1
 meas ac t20k_dm find magdm at = 20e3
-
 if phase_dm > 0
   let phase_dm = phase_dm - 360
 end
 if phase_cm > 0
   let phase_cm = phase_cm - 360
 end
-let pm_dm_deg = 180 + phase_dm
-let pm_cm_deg = 180 + phase_cm
-let ugf_dm_mhz = ugf_dm / 1e6
-let ugf_cm_mhz = ugf_cm / 1e6
-let a0_dm_db = 20 * log10(a0_dm)
-let lg_dm_20k_db = 20 * log10(t20k_dm)
-let lg_cm_dc_db = 20 * log10(t0_cm)
-print pm_dm_deg ugf_dm_mhz a0_dm_db lg_dm_20k_db
-print pm_cm_deg ugf_cm_mhz lg_cm_dc_db
+let pm_dm_state0 = 180 + phase_dm
+let pm_cm_state0 = 180 + phase_cm
+let ugf_dm_mhz_state0 = ugf_dm / 1e6
+let ugf_cm_mhz_state0 = ugf_cm / 1e6
+let a0_dm_db_state0 = 20 * log10(a0_dm)
+let lg_dm_20k_db_state0 = 20 * log10(t20k_dm)
+let lg_cm_dc_db_state0 = 20 * log10(t0_cm)
+let gm_dm_db_state0 = 400
+let gm_cm_db_state0 = 400
+let k = length(magdm) - 1
+while k > 0
+  if real(frequency[k]) > ugf_dm & unwrappeddm[k] <= -180 & unwrappeddm[k - 1] > -180
+    let gm_dm_db_state0 = -20 * log10(magdm[k])
+  end
+  if real(frequency[k]) > ugf_cm & unwrappedcm[k] <= -180 & unwrappedcm[k - 1] > -180
+    let gm_cm_db_state0 = -20 * log10(magcm[k])
+  end
+  let k = k - 1
+end
+print pm_dm_state0 pm_cm_state0 gm_dm_db_state0 gm_cm_db_state0
+print ugf_dm_mhz_state0 ugf_cm_mhz_state0 a0_dm_db_state0 lg_dm_20k_db_state0 lg_cm_dc_db_state0
+
+* margins with dacstate 1, from plots ac5, ac6 and ac7
+let tvdm = -(ac5.v(vgp) - ac5.v(vgn)) / (ac5.v(gp) - ac5.v(gn))
+let forwarddm = -ac6.i(vprobep) - ac6.i(vproben)
+let tvcm = -ac7.v(cms) / ac7.v(cmc)
+let forwardcm = -ac8.i(vprobec)
+let gainota = abs((ac5.v(outp) - ac5.v(outn)) / (ac5.v(gn) - ac5.v(gp)))
+let tidm = (1 - forwarddm) / forwarddm
+let tdm = (tvdm * tidm - 1) / (tvdm + tidm + 2)
+let ticm = (1 - forwardcm) / forwardcm
+let tcm = (tvcm * ticm - 1) / (tvcm + ticm + 2)
+let magdm = abs(tdm)
+let phasedm = ph(tdm) * 180 / pi
+let magcm = abs(tcm)
+let phasecm = ph(tcm) * 180 / pi
+let unwrappeddm = cph(tdm) * 180 / pi
+let unwrappedcm = cph(tcm) * 180 / pi
+meas ac ugf_dm when magdm = 1 fall = last
+meas ac phase_dm find phasedm at = ugf_dm
+meas ac ugf_cm when magcm = 1 fall = last
+meas ac phase_cm find phasecm at = ugf_cm
+meas ac a0_dm find gainota at = 1
+meas ac t0_cm find magcm at = 1
+meas ac t20k_dm find magdm at = 20e3
+if phase_dm > 0
+  let phase_dm = phase_dm - 360
+end
+if phase_cm > 0
+  let phase_cm = phase_cm - 360
+end
+let pm_dm_state1 = 180 + phase_dm
+let pm_cm_state1 = 180 + phase_cm
+let ugf_dm_mhz_state1 = ugf_dm / 1e6
+let ugf_cm_mhz_state1 = ugf_cm / 1e6
+let a0_dm_db_state1 = 20 * log10(a0_dm)
+let lg_dm_20k_db_state1 = 20 * log10(t20k_dm)
+let lg_cm_dc_db_state1 = 20 * log10(t0_cm)
+let gm_dm_db_state1 = 400
+let gm_cm_db_state1 = 400
+let k = length(magdm) - 1
+while k > 0
+  if real(frequency[k]) > ugf_dm & unwrappeddm[k] <= -180 & unwrappeddm[k - 1] > -180
+    let gm_dm_db_state1 = -20 * log10(magdm[k])
+  end
+  if real(frequency[k]) > ugf_cm & unwrappedcm[k] <= -180 & unwrappedcm[k - 1] > -180
+    let gm_cm_db_state1 = -20 * log10(magcm[k])
+  end
+  let k = k - 1
+end
+print pm_dm_state1 pm_cm_state1 gm_dm_db_state1 gm_cm_db_state1
+print ugf_dm_mhz_state1 ugf_cm_mhz_state1 a0_dm_db_state1 lg_dm_20k_db_state1 lg_cm_dc_db_state1
+
+* lower margin of the two states
+let pm_dm_deg = min(pm_dm_state0, pm_dm_state1)
+let pm_cm_deg = min(pm_cm_state0, pm_cm_state1)
+let gm_dm_db = min(gm_dm_db_state0, gm_dm_db_state1)
+let gm_cm_db = min(gm_cm_db_state0, gm_cm_db_state1)
+print pm_dm_deg gm_dm_db pm_cm_deg gm_cm_db
 .endc
 
 .end
