@@ -30,7 +30,11 @@ def main():
         raise SystemExit(f"noise: the outputs sit {worst:.1f} mV from VCM with the DAC on, more than {LIMIT_MV} mV, "
                          "so the integrator is not in its loop and the noise is not its own")
 
-    shares, total, static = noisefold.fold(noisefold.read_parts(folder / "noise_parts.txt"))
+    netlist = folder / "cells.spice"
+    if not netlist.is_file():
+        raise RecordError(f"{netlist} is missing")
+    outputs = noisefold.output_devices(netlist.read_text())
+    shares, total, static = noisefold.fold(noisefold.read_parts(folder / "noise_parts.txt"), outputs)
     print(f"dac_duty = {noisefold.DUTY:.5f}")
     for name, value in shares.items():
         print(f"vn_{name}_uvrms = {value * 1e6:.4g}")

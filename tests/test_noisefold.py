@@ -7,10 +7,38 @@ from ctdsm import noisefold
 from ctdsm.measure import RecordError
 
 CASE = Path(__file__).parent / "cases" / "noise_parts.txt"
+DEVICES = Path(__file__).parent / "cases" / "dac_cell_devices.spice"
+
+
+def outputs():
+    return noisefold.output_devices(DEVICES.read_text())
+
+
+def test_output_devices_by_their_nets():
+    assert outputs() == {"xmns2", "xrno1", "xmps2", "x17"}
+
+
+def test_netlist_without_the_cell_fails():
+    with pytest.raises(RecordError):
+        noisefold.output_devices(DEVICES.read_text().replace("dac_cell", "nocell"))
+
+
+def test_listing_without_a_dac_output_fails():
+    leaves = noisefold.read_parts(CASE)
+    with pytest.raises(RecordError):
+        noisefold.fold(leaves, {"x99"})
+
+
+def test_extracted_names_follow_the_nets():
+    leaves = {"inoise_total.m.xdac.x17.msky130_fd_pr__nfet_01v8.id": 3e-6,
+              "inoise_total_r.xdac.xrfn.rbody_thermal": 4e-6}
+    shares, _, _ = noisefold.fold(leaves, outputs())
+    assert shares["dac_white"] == pytest.approx(3e-6 * math.sqrt(noisefold.DUTY))
+    assert shares["bias_line"] == pytest.approx(4e-6 * math.sqrt(noisefold.DUTY**2 * 0.125))
 
 
 def test_groups_and_weights_known_answer():
-    shares, total, static = noisefold.fold(noisefold.read_parts(CASE))
+    shares, total, static = noisefold.fold(noisefold.read_parts(CASE), outputs())
     duty = noisefold.DUTY
     chopped = duty**2 * 0.125
     assert shares["ota1"] == pytest.approx(5e-6)

@@ -11,9 +11,11 @@ DUTY = PULSE / PERIOD
 SIGNAL_POWER = 0.5**2 / 2
 LINE = re.compile(r"^\s*(inoise_total\S*)\s*=\s*(\S+)\s*$")
 
-# Devices of dac_cell that carry the output current. Every other device of the cell sets or filters
-# the gate lines, so its noise moves Idac of every pulse alike and is chopped by D.
-DAC_OUTPUT = re.compile(r"^x(mns2|mnc2|rno\d+|sn[a-z]+|mps2|mpc2|rpo\d+|sp[a-z]+)$")
+# Nets of dac_cell on the output current's path. A device with a terminal on one of them carries the
+# output current; every other device of the cell sets or filters the gate lines, so its noise moves
+# Idac of every pulse alike and is chopped by D. The nets keep their names in the extracted cell,
+# where the devices do not.
+OUTPUT_NETS = {"sno", "xno", "no", "spo", "xpo", "po"}
 
 GROUPS = ("rin", "ota1", "dac_white", "dac_flicker", "bias_line", "other")
 
@@ -47,6 +49,31 @@ def read_parts(path):
     return leaves
 
 
+def output_devices(netlist, cell="dac_cell"):
+    """Lower-case names of the instances of cell that touch OUTPUT_NETS, from a SPICE netlist's text."""
+    lines, inside = [], False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0] == "+" and lines:
+            lines[-1] += words[1:]
+        elif inside:
+            lines.append(words)
+    outputs = set()
+    for words in lines:
+        terminals = [word.lower() for word in words[1:] if "=" not in word][:-1]
+        if OUTPUT_NETS & set(terminals):
+            outputs.add(words[0].lower())
+    if not outputs:
+        raise RecordError(f"the netlist holds no {cell} with a device on its output nets")
+    return outputs
+
+
 def device_path(name):
     """Instance names from the top down, for an ngspice source such as inoise_total.m.xint1.xota.xm1.msky130...id."""
     body = re.sub(r"^inoise_total[._]", "", name)
@@ -54,14 +81,14 @@ def device_path(name):
     return [word for word in words[1:] if word.startswith("x")]
 
 
-def group(name):
+def group(name, outputs):
     path = device_path(name)
     flicker = name.endswith("1overf")
     if path[:2] == ["xint1", "xota"]:
         return "ota1"
     if path[:1] == ["xint1"] and len(path) > 1 and path[1].startswith("xrin"):
         return "rin"
-    if path[:1] == ["xdac"] and len(path) > 1 and DAC_OUTPUT.match(path[1]):
+    if path[:1] == ["xdac"] and len(path) > 1 and path[1] in outputs:
         return "dac_flicker" if flicker else "dac_white"
     if path[:1] in (["xdac"], ["xbias"], ["xreference"]):
         return "bias_line"
@@ -73,13 +100,15 @@ def weight(name):
     return {"dac_white": DUTY, "dac_flicker": DUTY**2 * SIGNAL_POWER, "bias_line": DUTY**2 * SIGNAL_POWER}.get(name, 1.0)
 
 
-def fold(leaves):
-    """{group: weighted rms volts} and the weighted and static totals."""
+def fold(leaves, outputs):
+    """{group: weighted rms volts} and the weighted and static totals; outputs from output_devices()."""
     power = dict.fromkeys(GROUPS, 0.0)
     static = 0.0
     for name, value in leaves.items():
-        power[group(name)] += value**2
+        power[group(name, outputs)] += value**2
         static += value**2
+    if not any(group(name, outputs) == "dac_white" for name in leaves):
+        raise RecordError("no noise source of the listing belongs to a DAC output device")
     shares = {name: math.sqrt(power[name] * weight(name)) for name in GROUPS}
     total = math.sqrt(sum(value**2 for value in shares.values()))
     return shares, total, math.sqrt(static)
