@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all loop coefficients tables test pytest signoff pending clean
+.PHONY: all loop coefficients tables crossings layout layout-png test pytest signoff pending clean
 
 all: coefficients loop
 
@@ -16,19 +16,37 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 coefficients: $(VENV)/done
-	PYTHONPATH=python $(PY) -m ctdsm.loopdesign --samples 16384
+	PYTHONPATH=python $(PY) -m ctdsm.loopdesign
 
 # the typical loop: trim, start-up and a DC input of 0.25 FS
 loop: $(VENV)/done
 	signoff sim signoff/ctdsm.toml loop --corner tt --out build/loop-tt -j 1
 	@grep -h "^bitstream" build/loop-tt/spec/loop/tt/command.log
 
+# the drawn core's three leaves into build/gds, and the committed picture of them
+layout: $(VENV)/done
+	$(PY) layout/flrz_core.py
+
+layout-png: layout
+	$(PY) layout/picture.py doc/flrz_core_layout.png
+
 # regenerate the committed gm/ID and delay tables
 tables: $(VENV)/done
 	$(PY) sizing/gmid.py
 	$(PY) sizing/delay.py
 
-test: pytest signoff pending
+# each block's shortest bench at the crossings of the ranges, one worker a run, outside CI
+CROSSING_CORNERS := ss_cold_low_rc ss_cold_high_vdd ss_hot_low_vdd ff_hot_low_vdd_high_rc ff_hot_low_vdd_low_rc \
+	ff_cold_high_rc sf_cold_low_vdd fs_hot_low_vdd
+CROSSING_BENCHES := stab1 stab2 noise trim duty quantizer bias
+crossings: $(VENV)/done layout
+	rm -rf build/crossings && mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
+	xargs -P 8 -n 2 sh -c 'echo "crossing: $$0 at $$1"; signoff sim signoff/crossings/ctdsm.toml $$0 --corner $$1 \
+	--samples 0 --out build/crossings/$$0-$$1 -j 1 > build/crossings/$$0-$$1.log 2>&1 || echo "crossing: $$0 at $$1 failed"'
+	PYTHONPATH=python $(PY) -m ctdsm.crossings build/crossings doc/crossings.md
+
+test: pytest layout signoff pending
 
 pytest: $(VENV)/done
 	$(PY) -m pytest -q tests

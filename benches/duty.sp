@@ -1,6 +1,9 @@
 * Charge per DAC pulse against clock duty
 
+.include ../cells/flrz_core.spice
+.include ../cells/bias.spice
 .include ../cells/integ1.spice
+.include ../cells/ota1.spice
 .include bias_reference.spice
 
 .param tfall=97.65625n period=195.3125n spare=0
@@ -33,14 +36,14 @@ vdata ndata 0 pwl(0 0 {spare+207.3n} 0 {spare+207.5n} {vdd})
 xdata1 ndata d vdd 0 bench_inverter
 xdata2 d db vdd 0 bench_inverter
 
-* trim code 12 with trim_half high, near 78 ns at tt; strobe idle
+* trim code 13 with trim_half high, near 78 ns at tt; strobe idle
 vtrim nhigh 0 0
 vtrimlow nlow 0 {vdd}
 xtrim4 nlow trim4 vdd 0 bench_inverter
 xtrim3 nhigh trim3 vdd 0 bench_inverter
 xtrim2 nhigh trim2 vdd 0 bench_inverter
 xtrim1 nlow trim1 vdd 0 bench_inverter
-xtrim0 nlow trim0 vdd 0 bench_inverter
+xtrim0 nhigh trim0 vdd 0 bench_inverter
 xtrimhalf nhigh trim_half vdd 0 bench_inverter
 xstrobe nlow strobe vdd 0 bench_inverter
 

@@ -40,6 +40,7 @@ def deck(header, netlist, code, stop):
 .include {netlist}
 .include {ROOT}/cells/integ1.spice
 .include {ROOT}/cells/integ2.spice
+.include {ROOT}/cells/flrz_core.spice
 .include {ROOT}/cells/ctdsm.spice
 .include {ROOT}/benches/bias_reference.spice
 

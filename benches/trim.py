@@ -48,6 +48,8 @@ def main():
 
     nominal = supply[search_vdd]
     print(f"code = {code}")
+    print(f"code_spare = {min(code, 2 ** pulse.BITS - 1 - code)}")
+    print(f"pw_residue_pct = {(nominal['width'] / pulse.TARGET - 1) * 100:.4f}")
     print(f"pw_error_pct = {pulse.worst_error_pct(found['width'] for found in supply.values()):.4f}")
     print(f"pw_untrimmed_error_pct = {pulse.error_pct(untrimmed['width']):.4f}")
     print(f"pw_drift_pct = {pulse.drift_pct([found['width'] for found in drift.values()], nominal['width']):.4f}")
@@ -64,9 +66,6 @@ def main():
     print(f"start_delay_ns = {nominal['start_delay'] * 1e9:.4f}")
     print(f"core_supply_ua = {nominal['supply_current'] * 1e6:.3f}")
     print(f"idac_ua = {nominal['dac_current'] * 1e6:.3f}")
-
-    if code in (0, 2 ** pulse.BITS - 1):
-        raise SystemExit(f"trim: the search ended at code {code}, the end of the bank, so the range is exhausted")
 
 
 if __name__ == "__main__":

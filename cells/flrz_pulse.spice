@@ -86,14 +86,14 @@ XRA1 ra ra1 vss sky130_fd_pr__res_high_po w=0.69 l=72.24   $ quarter of the timi
 XRA2 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.69 l=72.24   $ quarter of the timing resistor
 XRA3 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.69 l=72.24   $ quarter of the timing resistor
 XRA4 ra3 ta vss sky130_fd_pr__res_high_po w=0.69 l=72.24   $ quarter of the timing resistor
-XCA ta vss sky130_fd_pr__cap_mim_m3_1 w=15.72 l=15.72   $ fixed part of the timing capacitance
+XCA ta vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6   $ fixed part of the timing capacitance, with the drawn wiring; sets the span with the bank
 XRSA ta rsta vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ empties 1 pF in a few ns
 XSWB rb run vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 0.3 kOhm, as XSWA
 XRB1 rb rb1 vss sky130_fd_pr__res_high_po w=0.69 l=72.24   $ quarter of the timing resistor
 XRB2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.69 l=72.24   $ quarter of the timing resistor
 XRB3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.69 l=72.24   $ quarter of the timing resistor
 XRB4 rb3 tb vss sky130_fd_pr__res_high_po w=0.69 l=72.24   $ quarter of the timing resistor
-XCB tb vdd sky130_fd_pr__cap_mim_m3_1 w=15.72 l=15.72   $ fixed part of the timing capacitance
+XCB tb vdd sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6   $ as XCA
 XRSB tb rstb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ fills 1 pF in a few ns
 
 * Release the pair at once when the latch sets, but empty it only once the latch has been reset
@@ -109,25 +109,24 @@ XRSTB rsta rstb vdd vss flrz_inv
 * comparator bias, 1 uA units
 XMBD ib ib vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74   $ five units sink ib, gm/ID 17 at L=2 (nfet_01v8_gmid.csv)
 XMT1 tail1 ib vss vss sky130_fd_pr__nfet_01v8 W=24 L=2 nf=12 ad=3.48 as=3.48 pd=27.48 ps=27.48   $ 12 uA preamplifier tail
-XMT2 tail2 ib vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32   $ 8 uA, slews o2 in under 1 ns
-XMT3 o3 ib vss vss sky130_fd_pr__nfet_01v8 W=6 L=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ 3 uA output sink
+XMT2 tail2 ib vss vss sky130_fd_pr__nfet_01v8 W=32 L=2 nf=16 ad=4.64 as=4.64 pd=36.64 ps=36.64   $ 16 uA, slews o2 and its 12 fF of drawn wiring in under 1 ns
+XMT3 o3 ib vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=6 ad=1.74 as=1.74 pd=13.74 ps=13.74   $ 6 uA output sink
 
-* preamplifier, single pole at 5 ns sets the noise bandwidth
+* Preamplifier. Its single pole of about 5 ns sets the noise bandwidth, and comes from the 100k loads
+* against the gates and about 28 fF of drawn wiring on pa and pb, so no load capacitor is fitted.
 XMPA pa ta tail1 vss sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ gm/ID 21 at 6 uA for low noise (nfet_01v8_gmid.csv), small gate because its charge on ta moves the width with vdd
 XMPB pb tb tail1 vss sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ as XMPA
 XRLA vdd pa vss sky130_fd_pr__res_high_po w=0.69 l=210.9   $ 100k, 0.6 V at balance and a gain of 12
 XRLB vdd pb vss sky130_fd_pr__res_high_po w=0.69 l=210.9   $ as XRLA
-XCLA pa vdd sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85   $ 50 fF, 5 ns with 100k
-XCLB pb vdd sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85   $ as XCLA
 
 * second stage
-XM3 d3 pa tail2 vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 4 uA each side
+XM3 d3 pa tail2 vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 8 uA each side, small gate on pa
 XM4 o2 pb tail2 vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ as XM3
 XM5 d3 d3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ L=0.15 keeps d3 above tail2 at ss and 1.62 V
 XM6 o2 d3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ as XM5
 
 * output stage and buffers
-XM7 o3 o2 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ 0.75 of XM5, 3 uA at balance against the sink
+XM7 o3 o2 vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=6 ad=1.74 as=1.74 pd=13.74 ps=13.74   $ 1.5 of XM5, 6 uA at balance against the sink
 XCO1 o3 co1 vdd vss flrz_inv
 XCO2 co1 cmp vdd vss flrz_inv
 
@@ -161,7 +160,19 @@ XSQBL sqb sqbl vdd vss flrz_inv_strong
 XSQ vss sqb sq vdd vss flrz_nor2
 XSQL sq sql vdd vss flrz_inv_strong
 XSP1 sq sp1 vdd vss flrz_inv
+
+* Load sq with copies of the gates that q drives (XQD1, XRSTA, XLQB), and sck below with copies of
+* those that p drives, because without them the drawn replica ran 0.33 ns ahead of the start path
+* and the search judged that much short.
+XSQD1 sq sqd1 vdd vss flrz_inv_slow
+XSQD2 sq vss sqd2 vdd vss flrz_nor2
+XSQD3 vss sq sqd3 vdd vss flrz_nor2
 XSP2 sp1 sck vdd vss flrz_inv
+
+* copies of p's loads XPD1, XWIDEB and XDUMP
+XSLD1 sck sld1 vdd vss flrz_inv_slow
+XSLD2 sck vss sld2 vdd vss flrz_nor2
+XSLD3 sck vdd sld3 vdd vss flrz_nand2
 
 * sampling flip-flop beside the replica
 XFF p sck late vdd vss flrz_dff

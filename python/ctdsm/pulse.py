@@ -64,6 +64,7 @@ def deck(header, netlist, vdd, temp, code, half, stop, edge=FIRST_EDGE):
 .include {Path(netlist).resolve()}
 .include {ROOT}/benches/bias_reference.spice
 .include {ROOT}/cells/integ1.spice
+.include {ROOT}/cells/flrz_core.spice
 .temp {temp}
 
 .subckt bench_inverter a y vdd vss
