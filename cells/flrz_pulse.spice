@@ -35,7 +35,8 @@ XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 W=2.2 L=0.15 ad=0.638 as=0.638 pd=4.98 
 XBUF in inb vdd vss flrz_inv
 XR inb slow vss sky130_fd_pr__res_high_po w=0.69 l=115.5   $ 55k
 XC slow vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92   $ 100 fF, 5.5 ns with 55k for a 6 ns start delay
-XOUT slow out vdd vss flrz_inv
+XOUTN out slow vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ four minimum devices: a minimum inverter's threshold mismatch on the slow edge moved the start against the replica by 0.32 ns rms
+XOUTP out slow vdd vdd sky130_fd_pr__pfet_01v8 W=3.68 L=0.15 ad=1.0672 as=1.0672 pd=7.94 ps=7.94   $ 2.2 Wn
 .ends flrz_rc_delay
 
 .subckt flrz_dff d ck q vdd vss

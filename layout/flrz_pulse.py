@@ -66,6 +66,7 @@ SPECS = {
     "n200": fet("n", 2, 0.15), "p440": fet("p", 4.4, 0.15, gate="bottom"),
     "n042s": fet("n", 0.42, 1), "p092s": fet("p", 0.92, 1, gate="bottom"),
     "p184": fet("p", 1.84, 0.15, gate="bottom"), "p220": fet("p", 2.2, 0.15, gate="bottom"),
+    "n168": fet("n", 1.68, 0.15), "p368": fet("p", 3.68, 0.15, gate="bottom"),
     # timing pair and comparator
     "p400": fet("p", 4, 0.15), "swb": fet("n", 4, 0.15), "rsa": fet("n", 1, 0.15), "rsb": fet("p", 2, 0.15),
     "mbd": fet("n", 2, 2, 5), "mt1": fet("n", 2, 2, 12), "mt2": fet("n", 2, 2, 16), "mt3": fet("n", 2, 2, 6),
@@ -196,8 +197,8 @@ class Logic:
 
     def __init__(self, devices):
         self.dev = devices
-        self.low = max(devices[n].height for n in ("n042", "n200", "n042s"))
-        self.high = max(devices[n].height for n in ("p092", "p440", "p092s", "p184", "p220"))
+        self.low = max(devices[n].height for n in ("n042", "n200", "n042s", "n168"))
+        self.high = max(devices[n].height for n in ("p092", "p440", "p092s", "p184", "p220", "p368"))
         self.height = snap(2 * RING_FOOT + self.low + 1.0 + self.high)
         self.cells = {}
 
@@ -308,6 +309,7 @@ class Logic:
             self.cells[kind] = {
                 "inv": lambda: self.inverter("inv", "n042", "p092"),
                 "strong": lambda: self.inverter("inv_strong", "n200", "p440"),
+                "slicer": lambda: self.inverter("inv_slicer", "n168", "p368"),
                 "slow": lambda: self.inverter("inv_slow", "n042s", "p092s"),
                 "nor2": self.nor2, "nand2": self.nand2, "tgate": self.transmission,
                 "blank_slow": lambda: self.blank("n042s"),
@@ -418,7 +420,7 @@ def capacitor(devices, name, spec, top_net, bottom_net, lead="middle"):
 
 START = [
     ("dly_buf", "inv", {"a": "clk", "y": "dly_inb"}),
-    ("dly_out", "inv", {"a": "dly_slow", "y": "x"}),
+    ("dly_out", "slicer", {"a": "dly_slow", "y": "x"}),
     ("xb", "inv", {"a": "x", "y": "xb"}),
     ("os1", "slow", {"a": "x", "y": "os1"}),
     ("os2", "slow", {"a": "os1", "y": "os2"}),
@@ -432,7 +434,7 @@ START = [
 ]
 REPLICA = [
     ("sdly_buf", "inv", {"a": "strobe", "y": "sdly_inb"}),
-    ("sdly_out", "inv", {"a": "sdly_slow", "y": "sx"}),
+    ("sdly_out", "slicer", {"a": "sdly_slow", "y": "sx"}),
     ("sxb", "inv", {"a": "sx", "y": "sxb"}),
     ("sxl", "slow", {"a": "sx", "y": "sxl"}),
     # empty slots in place of the one-shot's last three stages keep both blocks on the same pitch
