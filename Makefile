@@ -19,7 +19,7 @@ coefficients: $(VENV)/done
 	PYTHONPATH=python $(PY) -m ctdsm.loopdesign
 
 # the typical loop: trim, start-up and a DC input of 0.25 FS
-loop: $(VENV)/done
+loop: layout
 	signoff sim signoff/ctdsm.toml loop --corner tt --out build/loop-tt -j 1
 	@grep -h "^bitstream" build/loop-tt/spec/loop/tt/command.log
 
@@ -46,12 +46,12 @@ crossings: $(VENV)/done layout
 	--samples 0 --out build/crossings/$$0-$$1 -j 1 > build/crossings/$$0-$$1.log 2>&1 || echo "crossing: $$0 at $$1 failed"'
 	PYTHONPATH=python $(PY) -m ctdsm.crossings build/crossings doc/crossings.md
 
-test: pytest layout signoff pending
+test: pytest signoff pending
 
 pytest: $(VENV)/done
 	$(PY) -m pytest -q tests
 
-signoff: $(VENV)/done
+signoff: layout
 	@set -e; for config in $(RUNS); do echo "signoff run $$config"; signoff run $$config; done
 
 pending:

@@ -87,14 +87,14 @@ XRA1 ra ra1 vss sky130_fd_pr__res_high_po w=0.69 l=72.24   $ quarter of the timi
 XRA2 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.69 l=72.24   $ quarter of the timing resistor
 XRA3 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.69 l=72.24   $ quarter of the timing resistor
 XRA4 ra3 ta vss sky130_fd_pr__res_high_po w=0.69 l=72.24   $ quarter of the timing resistor
-XCA ta vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6   $ fixed part of the timing capacitance, with the drawn wiring; sets the span with the bank
+XCA ta vss sky130_fd_pr__cap_mim_m3_1 w=12.63 l=12.63   $ fixed part of the timing capacitance, with the drawn wiring; sets the span with the bank
 XRSA ta rsta vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ empties 1 pF in a few ns
 XSWB rb run vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 0.3 kOhm, as XSWA
 XRB1 rb rb1 vss sky130_fd_pr__res_high_po w=0.69 l=72.24   $ quarter of the timing resistor
 XRB2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.69 l=72.24   $ quarter of the timing resistor
 XRB3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.69 l=72.24   $ quarter of the timing resistor
 XRB4 rb3 tb vss sky130_fd_pr__res_high_po w=0.69 l=72.24   $ quarter of the timing resistor
-XCB tb vdd sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6   $ as XCA
+XCB tb vdd sky130_fd_pr__cap_mim_m3_1 w=12.63 l=12.63   $ as XCA
 XRSB tb rstb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ fills 1 pF in a few ns
 
 * Release the pair at once when the latch sets, but empty it only once the latch has been reset

@@ -10,8 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 
 # bank span, the same as cells/trim_bank.spice
-UNIT = 2.75
-HALF = 1.89
+UNIT = 2.8
+HALF = 1.93
 UNITS = [1, 2, 4, 8, 16]
 
 # switch and inverter widths, bit 0 first, then the half unit
