@@ -53,7 +53,8 @@ def table(folder, command):
             else:
                 missing.append(f"| {corner} | {bench} | no figure; see build/crossings/{run.name}.log |")
     lines = ["# Crossings", "",
-             "Each block's shortest bench, run once outside CI at the crossings of the specification's ranges.",
+             "Each block's shortest bench, run once outside CI at the crossings of the specification's ranges,",
+             "which are the corners of `signoff/crossings/ctdsm.toml`.",
              f"This file was written by `{command}` from the runs in `{folder}`; the limits and the status are",
              "the sign-off command's own.", "",
              "| Crossing | Bench | Row | Figure | Limit | Status |", "|---|---|---|---|---|---|"] + judged
