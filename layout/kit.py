@@ -31,7 +31,6 @@ CUTS = {
 }
 CUT_BETWEEN = {("li", "met1"): "mcon", ("met1", "met2"): "via", ("met2", "met3"): "via2",
                ("met3", "met4"): "via3", ("met4", "met5"): "via4"}
-SPACING = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6}
 CUT_SPACING = {"mcon": 0.19, "via": 0.17, "via2": 0.2, "via3": 0.2, "via4": 0.8}
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 
@@ -77,12 +76,6 @@ def devices(specs, folder=BUILD / "devices"):
 
 def rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), *LAYERS[layer]))
-
-
-def wire(cell, layer, points, width):
-    """A Manhattan wire through points, with square ends that reach half a width past each end."""
-    cell.add(gdstk.FlexPath(points, width, ends="extended", simple_path=True, layer=LAYERS[layer][0],
-                            datatype=LAYERS[layer][1]))
 
 
 def via(cell, x, y, bottom, top, columns=1, rows=1):
