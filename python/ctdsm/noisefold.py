@@ -104,10 +104,11 @@ def fold(leaves, outputs):
     """{group: weighted rms volts} and the weighted and static totals; outputs from output_devices()."""
     power = dict.fromkeys(GROUPS, 0.0)
     static = 0.0
+    groups = {name: group(name, outputs) for name in leaves}
     for name, value in leaves.items():
-        power[group(name, outputs)] += value**2
+        power[groups[name]] += value**2
         static += value**2
-    if not any(group(name, outputs) == "dac_white" for name in leaves):
+    if "dac_white" not in groups.values():
         raise RecordError("no noise source of the listing belongs to a DAC output device")
     shares = {name: math.sqrt(power[name] * weight(name)) for name in GROUPS}
     total = math.sqrt(sum(value**2 for value in shares.values()))
