@@ -56,7 +56,36 @@ signoff: layout
 
 pending:
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@grep -v '^#' signoff/pending | grep . || echo "none"
 
 clean:
 	rm -rf build
+
+# the pulse width at every trim code for the datasheet, one worker a corner, outside CI
+.PHONY: widths
+WIDTH_CORNERS := tt slow fast
+widths: $(VENV)/done layout
+	rm -rf build/datasheet/widths-* && mkdir -p build/datasheet
+	@for corner in $(WIDTH_CORNERS); do echo $$corner; done | xargs -P 3 -I CORNER sh -c 'echo "widths: CORNER"; \
+	signoff sim signoff/datasheet/ctdsm.toml widths --corner CORNER --samples 0 --out build/datasheet/widths-CORNER \
+	-j 1 > build/datasheet/widths-CORNER.log 2>&1 || { echo "widths: CORNER failed, see build/datasheet/widths-CORNER.log"; exit 1; }'
+	$(PY) doc/plots/widths.py build/datasheet doc/pulse_width_vs_code.png
+
+# trim_sar's search bench and reset test, and the stock OpenROAD flow, each run once
+.PHONY: logic flow flow-png
+
+logic: $(VENV)/done layout
+	signoff sim signoff/ctdsm.toml logic --out build/logic -j 1
+
+flow: $(VENV)/done
+	signoff sim signoff/ctdsm.toml flow --out build/flow -j 1
+
+# the committed picture of the routed block, drawn with KLayout's Python module
+flow-png: flow
+	$(PYTHON_EXE) benches/flow.py --picture build/flow/spec/flow/tt doc/trim_sar_layout.png
+
+# the model's spectrum and SNDR against level, from the model bench's folders of the last sign-off run
+.PHONY: model-plots
+MODEL_RUNS ?= build/signoff/ctdsm/spec/model
+model-plots: $(VENV)/done
+	$(PY) doc/plots/model.py $(MODEL_RUNS) doc

@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-from ctdsm import kit, loopmeasure, measure, pulse, waveform  # noqa: E402
+from ctdsm import cosim, kit, loopmeasure, measure, pulse, waveform  # noqa: E402
 from ctdsm.loopdesign import FULL_SCALE, PERIOD  # noqa: E402
 
 RAMP = 2e-6
@@ -127,7 +127,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     print("loop: trimming the pulse width at 27 C and 1.8 V", flush=True)
-    code = pulse.search(header, netlist, folder / "trim")
+    code = cosim.search(header, netlist, folder / "trim")["code"]
+    print(f"loop: trim code {code} from trim_sar co-simulated with the core in ngspice", flush=True)
     print(f"trim_code = {code}", flush=True)
 
     stop = FIRST_EDGE + CYCLES * PERIOD + 10e-9

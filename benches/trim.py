@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-from ctdsm import kit, pulse  # noqa: E402
+from ctdsm import cosim, kit, pulse  # noqa: E402
 from ctdsm.measure import RecordError  # noqa: E402
 
 MIDDLE_CODE = 16
@@ -29,10 +29,12 @@ def main():
     untrimmed = pulse.measure(header, netlist, folder / "untrimmed", search_vdd, search_temp, MIDDLE_CODE, 1)
     report("untrimmed", untrimmed)
 
-    # search with trim_half low, then trim_half high
-    print(f"trim: SAR search at {search_vdd} V and {search_temp} C", flush=True)
-    code = pulse.search(header, netlist, folder / "search", search_vdd, search_temp)
-    print(f"trim: code {code}, trim_half high from here", flush=True)
+    # search by trim_sar co-simulated with the core, trim_half high once it is done
+    print(f"trim: SAR search by trim_sar on the core at {search_vdd} V and {search_temp} C", flush=True)
+    search = cosim.search(header, netlist, folder / "search", search_vdd, search_temp)
+    code = search["code"]
+    print(f"trim: code {code} after {search['cycles']} cycles, width {search['width'] * 1e9:.3f} ns in the run's "
+          "last cycle, trim_half high from here", flush=True)
 
     # trimmed width over supply at 27 C
     supply = {}
@@ -49,6 +51,7 @@ def main():
     nominal = supply[search_vdd]
     print(f"code = {code}")
     print(f"code_spare = {min(code, 2 ** pulse.BITS - 1 - code)}")
+    print(f"search_cycles = {search['cycles']}")
     print(f"pw_residue_pct = {(nominal['width'] / pulse.TARGET - 1) * 100:.4f}")
     print(f"pw_error_pct = {pulse.worst_error_pct(found['width'] for found in supply.values()):.4f}")
     print(f"pw_untrimmed_error_pct = {pulse.error_pct(untrimmed['width']):.4f}")

@@ -55,20 +55,37 @@ def corner_header(name):
     return header(corner["process"], corner["res"], corner["cap"], corner["temp"])
 
 
-def run(deck, folder=None, timeout=1800):
-    """Run a deck in batch mode on one thread and return its output. Any error stops the caller."""
-    folder = Path(folder or tempfile.mkdtemp(prefix="ctdsm-"))
+def start(deck, folder):
+    """Start a deck in batch mode on one thread in folder, its output going to ngspice.log there."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
     path = folder / "deck.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    output = done.stdout + done.stderr
+    with open(folder / "ngspice.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                text=True, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+
+
+def finish(process, folder, timeout=1800):
+    """Wait for a started run and return its output. A time-out or any error stops the caller."""
+    try:
+        process.wait(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
+        raise RuntimeError(f"ngspice ran past {timeout} s in {folder}") from None
+    output = (Path(folder) / "ngspice.log").read_text()
     errors = [line for line in output.split("\n") if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
-    if done.returncode != 0 or errors:
-        raise RuntimeError(f"ngspice failed in {folder}: {errors[:2] or done.returncode}")
+    if process.returncode != 0 or errors:
+        raise RuntimeError(f"ngspice failed in {folder}: {errors[:2] or process.returncode}")
     return output
+
+
+def run(deck, folder=None, timeout=1800):
+    """Run a deck in batch mode on one thread and return its output. Any error stops the caller."""
+    folder = Path(folder or tempfile.mkdtemp(prefix="ctdsm-"))
+    return finish(start(deck, folder), folder, timeout)
 
 
 def bench_files(bench):

@@ -74,6 +74,64 @@ from LVS are under Results. The leaves are matched as follows.
 | `flrz_pulse` | RA and RB interdigitated in one row of stripes (ABBA) with dummies at both ends, the comparator's input pair and second stage ABBA, the loads interleaved, and the strobe replica drawn as a copy of the start delay with copies of its loads. |
 | `dac_cell` | The P reference, source and turnaround as 17 units of one mirror in one row (D R O T O R T R O R T R T R T O O R D, with D a dummy, R the reference, O the output source and T the turnaround), the N reference and sink likewise in a row of 13, each unit beside its own degeneration resistor, and the steering switches mirrored between vgp and vgn. |
 
+## Loop model
+
+`model/ctdsm_model.sv` is a real-number SystemVerilog model of the whole loop, written as its circuit
+equations: the two inverting integrators with their RC products, Rz's zero, each OTA as a DC gain
+with one pole and an output clipped at its swing, the quantizer with its offset, and the DAC pulse
+from td to td + Tp + dw at the measured Idac. Clock jitter moves the sampling instant and the pulse's
+start together, the width error dw is drawn every cycle, and the first integrator's input-referred
+noise is added at the input as seeded white noise of the density that `.noise` gives. Each of these
+has its own seeded random stream. The model steps 64 times a clock period with the exact matrix
+exponential of the linear loop, and places the pulse's edges inside a step by their share and
+centroid. It runs in Verilator, which takes about 2 s for 65,536 cycles where Icarus took 78 s;
+both give the same bits. `python/ctdsm/model.py` compiles and runs it, and `tests/test_model.py`
+checks its NTF against the one that `control` computes for the same coefficients.
+
+The `model` bench takes every parameter from runs that it makes itself at the corner, on the
+extracted core, and prints each one (`param_*`):
+
+| Parameter | Block run |
+|---|---|
+| Rin C1, C1, OTA1's gain and bandwidth | AC of `integ1` with `integ2`, the quantizer and the idle `dac_cell` as loads, fitted from 1 Hz to 5 MHz; C1 from a current into the summing nodes |
+| R2 C2, Rz C2, OTA2's gain and bandwidth | AC of `integ2` with the quantizer as its load, fitted the same way |
+| Output swings | DC of each integrator driven to its rails both ways |
+| Idac, td, Tp | One cycle of the core at the corner, at the code that the Python SAR search finds at 27 C and 1.8 V (the rule that `trim_sar` follows), with TRIM_HALF high; Tp is the charge over the DAC current |
+| Width jitter sigma_w | `.noise` of the extracted `flrz_pulse` and `trim_bank` with ta and tb held at the crossing and trimmed to the comparator's trip, integrated from 1 kHz to 10 GHz over the gain, with kT/C of both timing nodes (their capacitance from the ports' AC current), over the pair's slope at the crossing in the core run |
+| Input noise density | The noise bench's own deck at 100 C, folded as that bench folds it, over the band |
+| Quantizer offset | A 30-cycle ramp of +-3 mV up and down |
+
+It then runs the model for 65,536 cycles at -6 dBFS at five tones (1.0, 3.7, 7.0, 9.9 and 14.0 kHz)
+with every noise source on, again without the width jitter, and again with 200 ps rms of clock
+jitter, and for 64 + 256 cycles at 0.25 FS DC. `sndr` is the worst tone, because the loop is tonal,
+and `jitter_loss` the largest loss of any tone. While the block runs and the model run, the
+transistor loop of the `loop` bench runs once more in a second worker at the same code, and
+`model_agreement` compares the two sinc-squared means. Noise is taken at 100 C at every corner,
+because it is the larger figure and because at -20 C the noise deck's DC no longer balances the
+static DAC current within its servo.
+
+## Trim search
+
+`rtl/trim_sar.sv` is the production trim search. It takes two clock cycles for each bit, since the
+pulse of the cycle in which TRIM changes may start before the bank has settled, and reads TOO_LONG,
+which the core's own flip-flop latches at td + 78 ns, at the edge after the next pulse. A search
+takes 11 cycles. The `trim` bench co-simulates it with the extracted core in ngspice
+(`python/ctdsm/cosim.py`: `d_cosim` running Icarus, with CLK and TOO_LONG through `adc_bridge` and
+every trim line driven from a `dac_bridge` through a pair of kit inverters), and so does the `loop`
+bench, which prints that its code came that way. The search checks that the code it read equals a
+replay of the TOO_LONG values that `trim_sar` saw.
+
+The `logic` bench runs `tb/trim_sar_tb.sv` in Icarus around a model of the core whose width follows
+the code by the slope, offset and half step of three runs of the extracted core at tt. It checks the
+final code for widths on both sides of each of the 31 steps and at the measured offset, TRIM_HALF in
+search, done and fuse states, FUSE passed through and DONE, and prints the number of failed checks.
+`tb/trim_sar_reset_tb.sv` counts outputs that are unknown after reset. The `flow` bench runs the
+kit's stock OpenROAD flow (ORFS, sky130hd) on `trim_sar` through `benches/flow.py` and `flow/`, with
+CORNERS slow and fast and a 5% derate, then times the routed block at each corner with only its own
+Liberty file loaded.
+
+![trim_sar, routed](doc/trim_sar_layout.png)
+
 ## Ports
 
 | Port | Direction | Level | Function |
@@ -203,7 +261,9 @@ which leaves an external source 0.29 V at 1.62 V; the port table gives that figu
 
 ## Using the project
 
-You need the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45, Python 3.11 with `venv`, GNU Make,
+You need the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45 with its XSPICE code models
+(`d_cosim` and `ivlng`), Icarus Verilog 13, Verilator 5, Yosys and OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen and KLayout, Python 3.11 with `venv`, GNU Make,
 and `signoff`, the sign-off command of this machine, which the project needs and does not contain.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`.
@@ -215,8 +275,8 @@ Two commands do all the set-up:
 | `make` | Creates `.venv` with the pinned packages of `requirements.txt`, prints the loop coefficients, draws the core's three leaves, then trims the pulse width and runs the whole modulator at the typical corner with a DC input of 0.25 FS, and prints its DC result and the start of the bitstream |
 | `make test` | Runs the Python tests, draws the core, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`.ci/run` installs what is missing, checks that Magic, Netgen and KLayout are on the machine, and
-calls `make test`. gdstk, which draws the layout, is one of the pinned packages.
+`.ci/run` installs what is missing, checks that the layout and logic tools and `$FLOW_HOME` are on the
+machine, and calls `make test`. gdstk, which draws the layout, is one of the pinned packages.
 
 Other targets:
 
@@ -226,6 +286,10 @@ Other targets:
 | `make layout-png` | Draws the core and renders `doc/flrz_core_layout.png` |
 | `make crossings` | Runs each block's shortest bench at the crossings of the ranges, one worker a run on 8 cores, and writes `doc/crossings.md` |
 | `make tables` | Regenerates the gm/ID and delay tables in `sizing/tables/` |
+| `make logic`, `make flow` | Runs the `logic` or `flow` bench alone |
+| `make flow-png` | Runs the flow and renders `doc/trim_sar_layout.png` (needs `$PYTHON_EXE` with KLayout's module) |
+| `make widths` | Measures the pulse width at every code on the extracted core at tt, slow and fast (`signoff/datasheet/ctdsm.toml`) and plots `doc/pulse_width_vs_code.png` |
+| `make model-plots` | Plots the model's spectrum and SNDR against level into `doc/` from the model bench's folders of the last `signoff run` |
 
 While you design, run one bench at one corner, for example
 `signoff sim signoff/ctdsm.toml stab1 --corner slow --out build/sim -j 1`.
@@ -234,12 +298,15 @@ While you design, run one bench at one corner, for example
 
 | Bench | Kind | What it runs |
 |---|---|---|
-| `loop` | command, `benches/loop.py` | Trim search at 27 C and 1.8 V, then the whole modulator from a supply ramp with every node at 0 V, a DC input of 0.25 FS, 64 + 256 cycles |
+| `loop` | command, `benches/loop.py` | Trim search through `trim_sar` at 27 C and 1.8 V, then the whole modulator from a supply ramp with every node at 0 V, a DC input of 0.25 FS, 64 + 256 cycles |
 | `stab1`, `stab2` | deck | Loop gain of each integrator in its own network and loads, differential and CMFB, by Middlebrook's method; `stab1` loads the summing nodes with `dac_cell` dumping and conducting, and judges the lower margin; both print the gain margins |
 | `noise` | deck with `benches/noise_post.py` | `.noise` of the first integrator with Rin, the bias cell, the testbench's IBIAS source and the DAC cells held on |
-| `trim` | command, `benches/trim.py` | SAR search at 27 C and 1.8 V, then the width at 1.62, 1.8 and 1.98 V and at -20 and 100 C; prints the code, its distance from the bank's ends and the signed residue |
+| `trim` | command, `benches/trim.py` | Search through `trim_sar` co-simulated with the core at 27 C and 1.8 V, then the width at 1.62, 1.8 and 1.98 V and at -20 and 100 C; prints the code, its distance from the bank's ends and the signed residue |
 | `duty` | deck | Charge per DAC pulse into the first integrator as the clock's falling edge moves from 40% to 60% duty; it also runs alone on the drawn core in `signoff/flrz_core.toml` |
 | `quantizer`, `bias` | deck | Characterisation of those cells; no row uses them |
+| `model` | command, `benches/model.py` | Block runs at the corner, the loop model at -6 dBFS and 0.25 FS DC, and the transistor loop once more |
+| `logic` | command, `benches/logic.py`, no corners | `trim_sar`'s self-checking testbench and reset test in Icarus |
+| `flow` | command, `benches/flow.py`, no corners | The stock OpenROAD flow on `trim_sar`, with routing violations and the slack at slow and fast |
 
 The noise bench finds the DAC's output devices by their nets (sno, xno, no, spo, xpo, po), which
 survive extraction, and counts their white noise at the pulse duty (78 ns of
