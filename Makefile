@@ -87,5 +87,6 @@ flow-png: flow
 # the model's spectrum and SNDR against level, from the model bench's folders of the last sign-off run
 .PHONY: model-plots
 MODEL_RUNS ?= build/signoff/ctdsm/spec/model
+MODEL_RUN ?= the last signoff run
 model-plots: $(VENV)/done
-	$(PY) doc/plots/model.py $(MODEL_RUNS) doc
+	$(PY) doc/plots/model.py $(MODEL_RUNS) doc --run "$(MODEL_RUN)"

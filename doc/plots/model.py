@@ -89,12 +89,13 @@ def main():
     parser.add_argument("runs", type=Path, help="the model bench's folder of a sign-off run, with one folder a corner")
     parser.add_argument("output", type=Path, help="folder for the PNG files")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "datasheet" / "levels")
+    parser.add_argument("--run", default="the last signoff run", help="the run that made the folders, for the titles")
     args = parser.parse_args()
 
     corner, tone, sndr = worst_corner(args.runs)
     print(f"plots: worst corner {corner}, tone bin {tone}, sndr {sndr:.2f} dB", flush=True)
     bits = measure.read_bits(args.runs / corner / f"full_{tone}" / "bits.txt", SAMPLES)
-    source = f"model bench of signoff run ctdsm, {corner} corner"
+    source = f"model bench, {corner} corner, {args.run}"
     spectrum(bits, args.output / "model_spectrum.png",
              f"-6 dBFS at {tone * CLOCK_HZ / SAMPLES / 1e3:.1f} kHz, SNDR {sndr:.1f} dB ({source})")
 

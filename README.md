@@ -134,62 +134,37 @@ Liberty file loaded.
 
 ## Ports
 
-| Port | Direction | Level | Function |
-|---|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V | One supply for analog and logic |
-| INP, INN | input | VCM +- 0.5 V at full scale | Signal, through the on-chip 50 kOhm input resistors |
-| VCM | bias input | 0.9 V | Common mode of both integrators and the DAC's dump node |
-| IBIAS | bias input | 10 uA into the macro at 27 C, pin at 1.15 to 1.33 V | Master bias. It must be a reference voltage across a res_high_po of twice Rin, so that the DAC current tracks Rin, falling by 0.565e-3/K from 27 C (about -1.1e-3/K in all), which holds the full-scale gain over temperature. The source needs 0.29 V of compliance at 1.62 V. |
-| CLK | input | 5.12 MHz, 40 to 60% duty | Sample clock; only its rising edge is used |
-| TRIM[4:0], TRIM_HALF | input | CMOS | Pulse-width trim code and the half-LSB unit |
-| STROBE | input | CMOS | Trim strobe from the tester, 78 ns after CLK rises |
-| DOUT | output | CMOS | Bitstream, valid from the pulse's start until the next rising CLK edge |
-| PULSE, STROBE_D | output | CMOS | The DAC pulse and the strobe after the replica delay, for observation |
-| TOO_LONG | output | CMOS | PULSE sampled by STROBE_D in the core: high when the pulse is longer than 78 ns |
+The macro's ports and those of `trim_sar`, the operating conditions, the IBIAS source that the
+macro needs and the trim procedure for production are in `doc/datasheet.md`.
 
 ## Results
 
-All figures below come from one run of `.ci/run` (`signoff run` on `signoff/ctdsm.toml` and on
-`signoff/flrz_core.toml`) in a fresh clone of commit 8cb4b80 on this machine, with `../shared` beside
-it and an empty HOME. The FLRZ core's three leaves are drawn and simulated extracted (capacitance
-only) in every row; the OTAs, the quantizer and the bias cell are simulated from their schematics
-with estimated wire loads, since they are not drawn. The sign-off command labels such a mixed run
-"on the schematic", because not every cell in it is drawn. The limits are the specification's. The
-rows that the model, the trim search's logic and its flow judge are open, and stand in
-`signoff/pending`.
+The datasheet, `doc/datasheet.md`, gives every row of the specification with its limit, its worst
+figure, the corner and the source, from one run of `.ci/run` (`signoff run` on `signoff/ctdsm.toml`
+and on `signoff/flrz_core.toml`) in a fresh clone of commit 9ffbb2d on this machine, with `../shared`
+beside it and an empty HOME. The FLRZ core's three leaves are simulated extracted (capacitance only)
+in every row; the OTAs, the quantizer and the bias cell are simulated from their schematics with
+estimated wire loads, since they are not drawn. The sign-off command labels such a mixed run "on the
+schematic", because not every cell in it is drawn. The limits are the specification's.
 
-| Row | Limit | Worst | Where | Range over corners | Status |
-|---|---|---|---|---|---|
-| DC error at 0.25 FS, typical (dc_error_tt) | at most 1% FS | 0.30% FS | tt | | met, extracted core |
-| DC error at 0.25 FS (dc_error) | at most 1% FS | 0.30% FS | tt | 0.073 to 0.30 | met, extracted core |
-| Integrator output headroom, typical (headroom_tt) | at least 0.2 V | 0.56 V | tt | | met, extracted core |
-| Integrator output headroom (headroom) | at least 0.2 V | 0.45 V | slow | 0.45 to 0.56 | met, extracted core |
-| Start-up after the supply ramp (startup) | at most 64 cycles | 11 cycles | slow | 4 to 11 | met, extracted core |
-| Supply power at typical (power) | at most 800 uW | 693 uW | tt | | met, extracted core |
-| First integrator, differential phase margin (pm_int1_dm) | at least 55 deg | 62.5 deg | fast | 62.5 to 76.7 | met, extracted DAC cells |
-| First integrator, CMFB phase margin (pm_int1_cm) | at least 55 deg | 63.4 deg | fast | 63.4 to 69.5 | met, extracted DAC cells |
-| Second integrator, differential phase margin (pm_int2_dm) | at least 55 deg | 76.7 deg | fast | 76.7 to 78.2 | met, schematic |
-| Second integrator, CMFB phase margin (pm_int2_cm) | at least 55 deg | 68.4 deg | fast | 68.4 to 71.4 | met, schematic |
-| Input-referred noise, 20 Hz to 20 kHz, 100 C (noise, a .noise estimate) | at most 16 uVrms | 14.9 uVrms | slow | 13.4 to 14.9 | met, extracted DAC cells |
-| Pulse width after trim over supply (pw_trimmed) | at most 2% | 1.08% | tt | 0.85 to 1.08 | met, extracted core |
-| The same in 20 mismatch samples (pw_trimmed_mismatch) | at most 2% | 1.44% | tt, sample 17 | 0.46 to 1.44 | met, extracted core |
-| Pulse width before trim, middle code (pw_untrimmed, reported) | none | 8.1% | tt | 8.1 to 36.4 | measured, extracted core |
-| Spread before trim, mismatch (pw_untrimmed_mismatch, reported) | none | 8.3% | tt, sample 1 | 7.3 to 8.8 | measured, extracted core |
-| Trimmed width drift to -20 C or 100 C (pw_temp_drift, reported) | none | 4.4% | tt | 4.36 to 4.46 | measured, extracted core |
-| Charge per pulse from 40% to 60% duty (charge_duty) | at most 0.5% | 0.088% | fast | 0.035 to 0.088 | met, extracted core, in both configurations |
-| Codes left to the bank's nearer end (trim_range, the project's own) | at least 2 | 4 | slow | 4 to 12 | met, extracted core |
-| The same in 20 mismatch samples (trim_range_mismatch, the project's own) | at least 2 | 12 | tt | 12 to 13 | met, extracted core |
-| SNDR at -6 dBFS (sndr), jitter loss, model agreement | | | | | open: no model yet |
-| Trim search bench, reset test, flow routing and slack | | | | | open: no logic yet |
+`signoff run signoff/ctdsm.toml` ended in SIGNOFF PASS, with every row met at every corner and all
+three planted faults caught (`trim_msb_half` by `pw_trimmed`, `rz_decade_low` by `sndr`, and
+`sar_keeps_wrong_bit` by `logic_bench`). `signoff run signoff/flrz_core.toml` ended in SIGNOFF PASS:
+DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction of each leaf, charge_duty on
+the drawn core alone, and its fault `bank_missing_via` caught by LVS. `signoff/pending` holds no
+rows.
 
-`signoff run signoff/ctdsm.toml` ended in SIGNOFF OPEN, open only on the model's, the logic's and
-the flow's rows, and `signoff run signoff/flrz_core.toml` in SIGNOFF PASS: DRC (the kit's KLayout deck
-and Magic's full rules), LVS and extraction of each leaf, and charge_duty on the drawn core alone.
-Both planted faults were caught.
+The worst figures of that run, in short: SNDR at -6 dBFS 81.2 dB (model, slow, against 78 dB), its
+loss to 200 ps of clock jitter 0.56 dB, the model's DC mean within 0.13% FS of the transistors', DC
+error 0.30% FS, headroom 0.45 V, start-up 11 cycles, power 693 uW at tt, phase margins of at least
+62.5 deg, noise 14.9 uVrms, trimmed width within 1.08% over supply and 1.50% over the 20 mismatch
+samples, and charge per pulse within 0.088% over the clock's duty. The stretch row, 82 dB of SNDR,
+is not met: the model gives 81.2 dB at slow and 82.0 dB at fast, and 81.8 dB at tt.
 
 The same benches were also run on the leaves' schematics, one corner at a time, with
-`signoff sim signoff/ctdsm.toml BENCH --corner CORNER --schematic --samples 0` on the same commit (the
-mismatch run was not repeated on the schematic). Where the schematic's worst figure differs from the
+`signoff sim signoff/ctdsm.toml BENCH --corner CORNER --schematic --samples 0` on commit 8cb4b80,
+before the model and the logic existed, so these benches searched in Python (the mismatch run was not
+repeated on the schematic). Where the schematic's worst figure differs from the
 extracted one by more than a tenth of the limit, it is given here:
 
 | Row | Extracted core | Schematic |
@@ -204,11 +179,11 @@ The bank is spanned for the drawn core, whose wiring adds about 90 fF to each ti
 leaf's schematic carries no estimated wiring, so on the schematic the pulses run short and the search
 at fast runs out of range at code 31. The figures on the extracted core are the ones that count.
 
-The same run printed these figures, which no row judges:
+The CI run of 9ffbb2d printed these figures, which no row judges:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Trim code (the search at 27 C and 1.8 V) | 12 | 4 | 26 |
+| Trim code (the search through `trim_sar` at 27 C and 1.8 V) | 12 | 4 | 26 |
 | Residue after trim at 1.8 V | -0.71% | +0.31% | -0.74% |
 | Start delay td | 8.15 ns | 10.46 ns | 6.26 ns |
 | First integrator, differential gain margin (lower of both DAC states) | 8.1 dB | 7.0 dB | 9.8 dB |
@@ -216,8 +191,11 @@ The same run printed these figures, which no row judges:
 | OTA1's least output-device current over the record | 22.0 uA | 18.9 uA | 24.4 uA |
 | Supply power (the row bounds it at tt only) | 693 uW | 562 uW | 861 uW |
 
-Over the 20 mismatch samples every search ended at code 12 or 13, with residues from -0.82% to
-+1.10%, so the half-LSB unit centres the residue as it should. The first integrator's differential
+Over the 20 mismatch samples every search ended at code 12 or 13, with residues from -1.18% to
++1.10%. The search through `trim_sar` judges the second pulse after each change of code, in a
+running clock, while the width is then measured on the first cycle after the operating point. That
+difference is the likely reason that a sample near a step (sample 2, at -1.18%) lands slightly past
+half an LSB; it was not isolated. The first integrator's differential
 gain margin is the thinnest figure of the design. It is not a row, and it holds above 7 dB at every
 corner, with the DAC cells dumping and conducting.
 
@@ -257,7 +235,7 @@ only. The bank's ends are set by the passives rather than by the process, since 
 the comparator's speed, follows the resistors: high passives trim to codes 3 and 4 and low passives
 to 26 to 28. The quantizer decided a 1 mV input in at most 1.84 ns (ss, -20 C, low passives), well
 inside the start delay. The IBIAS pin reached 1.33 V at ss, 1.62 V and -20 C with low passives,
-which leaves an external source 0.29 V at 1.62 V; the port table gives that figure.
+which leaves an external source 0.29 V at 1.62 V; the datasheet gives that figure.
 
 ## Using the project
 
@@ -329,12 +307,24 @@ few mV does not move them. The charge per pulse against duty is a difference wit
 
 ## Cost
 
-The run of `.ci/run` above took 24 min 43 s of wall time on this machine's 8 cores, inside the
-30-minute aim: 1,108 s for the rows of `signoff/ctdsm.toml`, 131 s for its planted fault, and 291 s
-for all of `signoff/flrz_core.toml` (34 s of DRC, 21 s of LVS, 20 s of extraction, 191 s of the duty
-bench and 25 s for its fault), the rest for the virtual environment, the tests and the layout. One
-`loop` run on the extracted core, trim search included, took 16 to 18 minutes on one core in that
-run, three corners side by side.
+The CI run of 9ffbb2d took 72 min 57 s of wall time on this machine's 8 cores, well past the aim of
+30 minutes: 2,185 s for the rows of `signoff/ctdsm.toml`, 1,911 s for its three planted faults, and
+about 330 s for all of `signoff/flrz_core.toml` (37 s of DRC, 29 s of LVS, 28 s of extraction,
+206 s of the duty bench and 25 s for its fault), the rest for the virtual environment, the tests and
+the layout. The faults take so long because `rz_decade_low` reruns the `model` bench at every corner,
+and that bench runs the transistor loop again for the agreement row. Its first two corners ran side by
+side and the third after them.
+
+| Bench, one corner on one core (two for `model`) | tt | slow | fast |
+|---|---|---|---|
+| `loop`, search through `trim_sar` included | 18.9 min | 19.7 min | 19.0 min |
+| `model`: block runs, 16 model runs and the transistor loop in a second worker | 15.0 min | 17.4 min | 16.1 min |
+| `model`: search, block runs and model runs alone | 5.4 min | 5.0 min | 5.2 min |
+| `trim`, search through `trim_sar` included | 3.5 min | | |
+
+One 65,536-cycle model run takes about 2 s in Verilator. The search through `trim_sar` co-simulates
+13 clock cycles of the core, about 2.5 min against 35 s for the Python search that it replaced, and
+the trim bench runs it in each of its 20 mismatch samples.
 
 ## Design notes
 
