@@ -90,10 +90,16 @@ wrdata loop.txt {' '.join(PROBES)}
 """
 
 
+def bitstream(wave, vdd):
+    """DOUT sampled once a cycle, as +1 and -1."""
+    samples = FIRST_EDGE + np.arange(CYCLES) * PERIOD + SAMPLE_DELAY
+    return measure.bits_from_levels(wave.at("v(dout)", samples), vdd / 2)
+
+
 def analyse(wave, vdd):
     edges = FIRST_EDGE + np.arange(CYCLES) * PERIOD
     samples = edges + SAMPLE_DELAY
-    bits = measure.bits_from_levels(wave.at("v(dout)", samples), vdd / 2)
+    bits = bitstream(wave, vdd)
     mean = measure.sinc2_mean(bits)
 
     common1 = (wave.at("v(xdut.x1p)", samples) + wave.at("v(xdut.x1n)", samples)) / 2

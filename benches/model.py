@@ -10,8 +10,6 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 from ctdsm import blocks, kit, measure, model, pulse, waveform  # noqa: E402
@@ -32,13 +30,6 @@ def load_loop_bench():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
-
-
-def transistor_mean(loop, wave, vdd):
-    """sinc2 mean of the transistor loop's bitstream, sampled as the loop bench samples it."""
-    edges = loop.FIRST_EDGE + np.arange(loop.CYCLES) * loop.PERIOD
-    bits = measure.bits_from_levels(wave.at("v(dout)", edges + loop.SAMPLE_DELAY), vdd / 2)
-    return measure.sinc2_mean(bits)
 
 
 def library_cells(netlist):
@@ -180,7 +171,8 @@ def main():
         kit.finish(transistors, folder / "loop", 3600)
     except RuntimeError as error:
         raise SystemExit(f"model: {error}") from None
-    loop_mean = transistor_mean(loop, waveform.Waveform(folder / "loop" / "loop.txt", stop=stop), vdd) * FULL_SCALE
+    wave = waveform.Waveform(folder / "loop" / "loop.txt", stop=stop)
+    loop_mean = measure.sinc2_mean(loop.bitstream(wave, vdd)) * FULL_SCALE
     report(full, quiet, jittered, model_mean, loop_mean, model_seconds, started)
 
 

@@ -416,11 +416,7 @@ def core(header, netlist, folder, vdd, temp, code):
     """Idac, td and Tp of the core at a trimmed code with trim_half high, and the timing pair at the crossing."""
     folder = Path(folder)
     stop = pulse.stop_time(True)
-    deck = pulse.deck(header, netlist, vdd, temp, code, 1, stop)
-    probes = " ".join(pulse.PROBES)
-    deck = deck.replace(probes, " ".join(pulse.PROBES + TIMING_PROBES))
-    if deck.count(" ".join(TIMING_PROBES)) != 2:
-        raise RecordError("the core deck's probe lines were not found")
+    deck = pulse.deck(header, netlist, vdd, temp, code, 1, stop, probes=pulse.PROBES + TIMING_PROBES)
     try:
         kit.run(deck, folder)
     except RuntimeError as error:

@@ -55,7 +55,7 @@ def sar(too_long):
     return code, steps
 
 
-def deck(header, netlist, vdd, temp, code, half, stop, edge=FIRST_EDGE):
+def deck(header, netlist, vdd, temp, code, half, stop, edge=FIRST_EDGE, probes=PROBES):
     """A core run with the bias cell, clock and strobe through kit inverters, and the first integrator as its load."""
     trim = "\n".join(f"xtrim{bit} ntrim{bit} trim{bit} vdd 0 bench_inverter\nvtrim{bit} ntrim{bit} 0 {vdd * (1 - value)}"
                      for bit, value in enumerate(code_bits(code)))
@@ -124,12 +124,12 @@ xdut vdd 0 clk d db trim4 trim3 trim2 trim1 trim0 trim_half strobe ib_flrz ib_da
 * Gear integration, because the trapezoidal rule rings in the summing-node currents after each switch edge.
 .options method=gear
 .tran 0.1n {stop}
-.save {' '.join(PROBES)}
+.save {' '.join(probes)}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata core.txt {' '.join(PROBES)}
+wrdata core.txt {' '.join(probes)}
 .endc
 .end
 """
