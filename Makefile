@@ -3,10 +3,10 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(sort $(wildcard signoff/*.toml))
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all loop coefficients tables crossings layout layout-png test pytest signoff pending clean
+.PHONY: all loop coefficients tables crossings layout layout-png test started pytest signoff pending cost clean
 
 all: coefficients loop
 
@@ -46,13 +46,31 @@ crossings: $(VENV)/done layout
 	--samples 0 --out build/crossings/$$0-$$1 -j 1 > build/crossings/$$0-$$1.log 2>&1 || echo "crossing: $$0 at $$1 failed"'
 	PYTHONPATH=python $(PY) -m ctdsm.crossings build/crossings doc/crossings.md
 
-test: pytest signoff pending
+test: started pytest signoff pending cost
+
+# the start of make test, for the wall time in the cost table
+started:
+	@mkdir -p build && date +%s > build/test-started
 
 pytest: $(VENV)/done
 	$(PY) -m pytest -q tests
 
+# The configurations run side by side: the first prints as it runs, the others into build/signoff/NAME.log.
+FIRST := $(firstword $(RUNS))
+OTHERS := $(wordlist 2,$(words $(RUNS)),$(RUNS))
 signoff: layout
-	@set -e; for config in $(RUNS); do echo "signoff run $$config"; signoff run $$config; done
+	@mkdir -p build/signoff
+	@for config in $(OTHERS); do name=$$(basename $$config .toml); \
+	(signoff run $$config > build/signoff/$$name.log 2>&1; echo $$? > build/signoff/$$name.status) & done; \
+	echo "signoff run $(FIRST)"; signoff run $(FIRST); failed=$$?; wait; \
+	for config in $(OTHERS); do name=$$(basename $$config .toml); echo "signoff run $$config"; \
+	cat build/signoff/$$name.log; [ "$$(cat build/signoff/$$name.status)" = 0 ] || failed=1; done; exit $$failed
+
+# core-minutes of each item of the last sign-off, from its run folders
+cost: $(VENV)/done
+	@started=$$(cat build/test-started 2>/dev/null || echo 0); now=$$(date +%s); \
+	PYTHONPATH=python $(PY) -m ctdsm.cost $(foreach config,$(RUNS),build/signoff/$(basename $(notdir $(config)))) \
+	$$([ $$started -gt 0 ] && echo --wall $$((now - started)))
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -74,7 +74,9 @@ cstrobe strobe_d 0 20f
 ctoolong too_long 0 20f
 
 * Gear integration, because the trapezoidal rule rings in the summing-node currents after each switch edge.
-.options method=gear
+* The step limit of 0.5 ns needs the tighter truncation error (trtol=1), because without it the pulse's
+* end moved by 0.2 ns and the charges spread by 0.28% against a run in steps of 0.1 ns.
+.options method=gear klu trtol=1
 
 .control
 option noinit
@@ -93,7 +95,7 @@ while k < runs
   alterparam tfall = $&fall
   alterparam spare = 0
   reset
-  tran 0.1n 400n
+  tran 0.1n 400n 0 0.5n
   meas tran supply find v(vdd) at=1n
   meas tran stray max v(pulse) from=0 to=10n
   if stray > supply / 2
@@ -101,7 +103,7 @@ while k < runs
     echo "duty: the operating point set the run latch; running again with a spare cycle"
     alterparam spare = 195.3125e-9
     reset
-    tran 0.1n 595.3125n
+    tran 0.1n 595.3125n 0 0.5n
     meas tran supply find v(vdd) at=1n
   end
   let level = supply / 2

@@ -26,13 +26,14 @@ vdumpb dumpb 0 {vdd}
 xdac vdd 0 ibdac up upb dn dnb dump dumpb vgp vgn vcm dac_cell
 
 * The input DC of 2 Idac Rin (2.5 V differential at 27 C, following IBIAS over temperature) carries
-* the static DAC current, so that OTA1 holds its summing nodes. C1 is open at DC, so a servo of
-* +-30 mV, filtered to 1e-7 Hz and noiseless, trims what the DAC current leaves over. A wrong DAC sign
-* or a missing DC needs more than the servo can give, and the outputs then leave VCM.
+* the static DAC current, so that OTA1 holds its summing nodes. C1 is open at DC, so a noiseless servo
+* with a gain of 100 and a range of +-100 mV trims what the DAC current leaves over (about 22 mV at ss
+* and -20 C). Its pole at 1.6e-10 Hz puts the servo loop's crossover near 2e-4 Hz, far below the band.
+* A wrong DAC sign or a missing DC needs more than the servo can give, and the outputs then leave VCM.
 bdcp dcp 0 v = 0.9 + 1.25 * (1 - reference_tc * (temper - 27))
 bdcn sourcen 0 v = 0.9 - 1.25 * (1 - reference_tc * (temper - 27))
 vinputp sourcep dcp dc 0 ac 1
-bservo servo 0 v = 0.03 * tanh((v(x1p) - v(x1n)) / 0.03)
+bservo servo 0 v = 0.1 * tanh(100 * (v(x1p) - v(x1n)) / 0.1)
 rservo servo servofiltered 1e9 noisy=0
 cservo servofiltered 0 1
 einjectp trimmedp sourcep servofiltered 0 1

@@ -120,110 +120,66 @@ foreach state 0 1
   alter iinjectc acmag = 0
 end
 
-* Gain margins are read where the unwrapped phase first reaches -180 deg above the crossover, and
-* stay at 400 dB if it never does up to 1 GHz.
-
-* margins with dacstate 0, from plots ac1, ac2 and ac3
-let tvdm = -(ac1.v(vgp) - ac1.v(vgn)) / (ac1.v(gp) - ac1.v(gn))
-let forwarddm = -ac2.i(vprobep) - ac2.i(vproben)
-let tvcm = -ac3.v(cms) / ac3.v(cmc)
-let forwardcm = -ac4.i(vprobec)
-let gainota = abs((ac1.v(outp) - ac1.v(outn)) / (ac1.v(gn) - ac1.v(gp)))
-let tidm = (1 - forwarddm) / forwarddm
-let tdm = (tvdm * tidm - 1) / (tvdm + tidm + 2)
-let ticm = (1 - forwardcm) / forwardcm
-let tcm = (tvcm * ticm - 1) / (tvcm + ticm + 2)
-let magdm = abs(tdm)
-let phasedm = ph(tdm) * 180 / pi
-let magcm = abs(tcm)
-let phasecm = ph(tcm) * 180 / pi
-let unwrappeddm = cph(tdm) * 180 / pi
-let unwrappedcm = cph(tcm) * 180 / pi
-meas ac ugf_dm when magdm = 1 fall = last
-meas ac phase_dm find phasedm at = ugf_dm
-meas ac ugf_cm when magcm = 1 fall = last
-meas ac phase_cm find phasecm at = ugf_cm
-meas ac a0_dm find gainota at = 1
-meas ac t0_cm find magcm at = 1
-meas ac t20k_dm find magdm at = 20e3
-if phase_dm > 0
-  let phase_dm = phase_dm - 360
-end
-if phase_cm > 0
-  let phase_cm = phase_cm - 360
-end
-let pm_dm_state0 = 180 + phase_dm
-let pm_cm_state0 = 180 + phase_cm
-let ugf_dm_mhz_state0 = ugf_dm / 1e6
-let ugf_cm_mhz_state0 = ugf_cm / 1e6
-let a0_dm_db_state0 = 20 * log10(a0_dm)
-let lg_dm_20k_db_state0 = 20 * log10(t20k_dm)
-let lg_cm_dc_db_state0 = 20 * log10(t0_cm)
-let gm_dm_db_state0 = 400
-let gm_cm_db_state0 = 400
-let k = length(magdm) - 1
-while k > 0
-  if real(frequency[k]) > ugf_dm & unwrappeddm[k] <= -180 & unwrappeddm[k - 1] > -180
-    let gm_dm_db_state0 = -20 * log10(magdm[k])
+* Margins of each state from its four plots, read in the last plot, whose frequencies they share.
+* Each plot name is taken from a word list by its index, which also ends the variable's name before
+* the dot. Gain margins are read where the unwrapped phase first reaches -180 deg above the
+* crossover, and stay at 400 dB if it never does up to 1 GHz.
+foreach state 0 1
+  let first = 4 * $state + 1
+  let second = first + 1
+  let third = first + 2
+  let fourth = first + 3
+  set runs = ( ac$&first ac$&second ac$&third ac$&fourth )
+  let tvdm = -($runs[1].v(vgp) - $runs[1].v(vgn)) / ($runs[1].v(gp) - $runs[1].v(gn))
+  let forwarddm = -$runs[2].i(vprobep) - $runs[2].i(vproben)
+  let tvcm = -$runs[3].v(cms) / $runs[3].v(cmc)
+  let forwardcm = -$runs[4].i(vprobec)
+  let gainota = abs(($runs[1].v(outp) - $runs[1].v(outn)) / ($runs[1].v(gn) - $runs[1].v(gp)))
+  let tidm = (1 - forwarddm) / forwarddm
+  let tdm = (tvdm * tidm - 1) / (tvdm + tidm + 2)
+  let ticm = (1 - forwardcm) / forwardcm
+  let tcm = (tvcm * ticm - 1) / (tvcm + ticm + 2)
+  let magdm = abs(tdm)
+  let phasedm = ph(tdm) * 180 / pi
+  let magcm = abs(tcm)
+  let phasecm = ph(tcm) * 180 / pi
+  let unwrappeddm = cph(tdm) * 180 / pi
+  let unwrappedcm = cph(tcm) * 180 / pi
+  meas ac ugf_dm when magdm = 1 fall = last
+  meas ac phase_dm find phasedm at = ugf_dm
+  meas ac ugf_cm when magcm = 1 fall = last
+  meas ac phase_cm find phasecm at = ugf_cm
+  meas ac a0_dm find gainota at = 1
+  meas ac t0_cm find magcm at = 1
+  meas ac t20k_dm find magdm at = 20e3
+  if phase_dm > 0
+    let phase_dm = phase_dm - 360
   end
-  if real(frequency[k]) > ugf_cm & unwrappedcm[k] <= -180 & unwrappedcm[k - 1] > -180
-    let gm_cm_db_state0 = -20 * log10(magcm[k])
+  if phase_cm > 0
+    let phase_cm = phase_cm - 360
   end
-  let k = k - 1
-end
-print pm_dm_state0 pm_cm_state0 gm_dm_db_state0 gm_cm_db_state0
-print ugf_dm_mhz_state0 ugf_cm_mhz_state0 a0_dm_db_state0 lg_dm_20k_db_state0 lg_cm_dc_db_state0
-
-* margins with dacstate 1, from plots ac5, ac6 and ac7
-let tvdm = -(ac5.v(vgp) - ac5.v(vgn)) / (ac5.v(gp) - ac5.v(gn))
-let forwarddm = -ac6.i(vprobep) - ac6.i(vproben)
-let tvcm = -ac7.v(cms) / ac7.v(cmc)
-let forwardcm = -ac8.i(vprobec)
-let gainota = abs((ac5.v(outp) - ac5.v(outn)) / (ac5.v(gn) - ac5.v(gp)))
-let tidm = (1 - forwarddm) / forwarddm
-let tdm = (tvdm * tidm - 1) / (tvdm + tidm + 2)
-let ticm = (1 - forwardcm) / forwardcm
-let tcm = (tvcm * ticm - 1) / (tvcm + ticm + 2)
-let magdm = abs(tdm)
-let phasedm = ph(tdm) * 180 / pi
-let magcm = abs(tcm)
-let phasecm = ph(tcm) * 180 / pi
-let unwrappeddm = cph(tdm) * 180 / pi
-let unwrappedcm = cph(tcm) * 180 / pi
-meas ac ugf_dm when magdm = 1 fall = last
-meas ac phase_dm find phasedm at = ugf_dm
-meas ac ugf_cm when magcm = 1 fall = last
-meas ac phase_cm find phasecm at = ugf_cm
-meas ac a0_dm find gainota at = 1
-meas ac t0_cm find magcm at = 1
-meas ac t20k_dm find magdm at = 20e3
-if phase_dm > 0
-  let phase_dm = phase_dm - 360
-end
-if phase_cm > 0
-  let phase_cm = phase_cm - 360
-end
-let pm_dm_state1 = 180 + phase_dm
-let pm_cm_state1 = 180 + phase_cm
-let ugf_dm_mhz_state1 = ugf_dm / 1e6
-let ugf_cm_mhz_state1 = ugf_cm / 1e6
-let a0_dm_db_state1 = 20 * log10(a0_dm)
-let lg_dm_20k_db_state1 = 20 * log10(t20k_dm)
-let lg_cm_dc_db_state1 = 20 * log10(t0_cm)
-let gm_dm_db_state1 = 400
-let gm_cm_db_state1 = 400
-let k = length(magdm) - 1
-while k > 0
-  if real(frequency[k]) > ugf_dm & unwrappeddm[k] <= -180 & unwrappeddm[k - 1] > -180
-    let gm_dm_db_state1 = -20 * log10(magdm[k])
+  let pm_dm_state$state = 180 + phase_dm
+  let pm_cm_state$state = 180 + phase_cm
+  let ugf_dm_mhz_state$state = ugf_dm / 1e6
+  let ugf_cm_mhz_state$state = ugf_cm / 1e6
+  let a0_dm_db_state$state = 20 * log10(a0_dm)
+  let lg_dm_20k_db_state$state = 20 * log10(t20k_dm)
+  let lg_cm_dc_db_state$state = 20 * log10(t0_cm)
+  let gm_dm_db_state$state = 400
+  let gm_cm_db_state$state = 400
+  let k = length(magdm) - 1
+  while k > 0
+    if real(frequency[k]) > ugf_dm & unwrappeddm[k] <= -180 & unwrappeddm[k - 1] > -180
+      let gm_dm_db_state$state = -20 * log10(magdm[k])
+    end
+    if real(frequency[k]) > ugf_cm & unwrappedcm[k] <= -180 & unwrappedcm[k - 1] > -180
+      let gm_cm_db_state$state = -20 * log10(magcm[k])
+    end
+    let k = k - 1
   end
-  if real(frequency[k]) > ugf_cm & unwrappedcm[k] <= -180 & unwrappedcm[k - 1] > -180
-    let gm_cm_db_state1 = -20 * log10(magcm[k])
-  end
-  let k = k - 1
+  print pm_dm_state$state pm_cm_state$state gm_dm_db_state$state gm_cm_db_state$state
+  print ugf_dm_mhz_state$state ugf_cm_mhz_state$state a0_dm_db_state$state lg_dm_20k_db_state$state lg_cm_dc_db_state$state
 end
-print pm_dm_state1 pm_cm_state1 gm_dm_db_state1 gm_cm_db_state1
-print ugf_dm_mhz_state1 ugf_cm_mhz_state1 a0_dm_db_state1 lg_dm_20k_db_state1 lg_cm_dc_db_state1
 
 * lower margin of the two states
 let pm_dm_deg = min(pm_dm_state0, pm_dm_state1)

@@ -24,17 +24,16 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     search_vdd, search_temp = pulse.SEARCH_VDD, pulse.SEARCH_TEMP
 
-    # width before the trim
-    print(f"trim: middle code {MIDDLE_CODE} with trim_half high at {search_vdd} V and {search_temp} C", flush=True)
-    untrimmed = pulse.measure(header, netlist, folder / "untrimmed", search_vdd, search_temp, MIDDLE_CODE, 1)
-    report("untrimmed", untrimmed)
-
-    # search by trim_sar co-simulated with the core, trim_half high once it is done
+    # search by trim_sar co-simulated with the core
     print(f"trim: SAR search by trim_sar on the core at {search_vdd} V and {search_temp} C", flush=True)
     search = cosim.search(header, netlist, folder / "search", search_vdd, search_temp)
     code = search["code"]
-    print(f"trim: code {code} after {search['cycles']} cycles, width {search['width'] * 1e9:.3f} ns in the run's "
-          "last cycle, trim_half high from here", flush=True)
+    print(f"trim: code {code} after {search['cycles']} cycles, trim_half high from here, width "
+          f"{search['width'] * 1e9:.3f} ns in the search's last cycle", flush=True)
+
+    # The width before the trim is the first that the search judges, at the middle code with trim_half low.
+    untrimmed = search["judged"][MIDDLE_CODE]
+    print(f"trim: untrimmed: width {untrimmed * 1e9:.3f} ns at code {MIDDLE_CODE}, trim_half low", flush=True)
 
     # trimmed width over supply at 27 C
     supply = {}
@@ -54,10 +53,11 @@ def main():
     print(f"search_cycles = {search['cycles']}")
     print(f"pw_residue_pct = {(nominal['width'] / pulse.TARGET - 1) * 100:.4f}")
     print(f"pw_error_pct = {pulse.worst_error_pct(found['width'] for found in supply.values()):.4f}")
-    print(f"pw_untrimmed_error_pct = {pulse.error_pct(untrimmed['width']):.4f}")
+    print(f"pw_untrimmed_error_pct = {pulse.error_pct(untrimmed):.4f}")
     print(f"pw_drift_pct = {pulse.drift_pct([found['width'] for found in drift.values()], nominal['width']):.4f}")
     print(f"pw_ns = {nominal['width'] * 1e9:.4f}")
-    print(f"pw_untrimmed_ns = {untrimmed['width'] * 1e9:.4f}")
+    print(f"pw_untrimmed_ns = {untrimmed * 1e9:.4f}")
+    print(f"pw_search_ns = {search['width'] * 1e9:.4f}")
     print(f"charge_width_ns = {nominal['charge_width'] * 1e9:.4f}")
     for vdd, found in supply.items():
         print(f"pw_{str(vdd).replace('.', 'v')}_ns = {found['width'] * 1e9:.4f}")
@@ -69,6 +69,7 @@ def main():
     print(f"start_delay_ns = {nominal['start_delay'] * 1e9:.4f}")
     print(f"core_supply_ua = {nominal['supply_current'] * 1e6:.3f}")
     print(f"idac_ua = {nominal['dac_current'] * 1e6:.3f}")
+    print(f"bench_cpu_s = {kit.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -111,15 +111,16 @@ def test_trim_sar_in_ngspice_finds_a_threshold(tmp_path, threshold, stray):
     late = f"({weights}) > {(threshold + 0.5) * VDD}" + (f" || time < {cosim.edge(1) + 1e-9}" if stray else "")
     deck = "\n".join([
         f"* trim_sar on a threshold at code {threshold}",
+        f".include {cosim.LOGIC}",
+        f".param vdd={VDD} reset_at={cosim.reset_end()}",
         f"vclock clk 0 pulse(0 {VDD} {pulse.FIRST_EDGE} 0.2n 0.2n {pulse.PERIOD / 2 - 0.2e-9} {pulse.PERIOD})",
         f"btoolong too_long 0 v = {late} ? {VDD} : 0",
-        cosim.logic_section(VDD, image, cosim.edge(cosim.RESET_CYCLES) - pulse.PERIOD / 4),
         f".tran 0.1n {cosim.record_end(total)}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        f"wrdata cosim.txt {' '.join(cosim.PROBES[4:])}",
+        f"wrdata cosim.txt {' '.join(f'v({name})' for name in cosim.OUTPUTS)}",
         ".endc",
         ".end",
     ])
@@ -127,6 +128,33 @@ def test_trim_sar_in_ngspice_finds_a_threshold(tmp_path, threshold, stray):
     found = cosim.read(tmp_path / "cosim.txt", VDD, total)
     assert found["code"] == threshold
     assert found["done_cycle"] == cosim.RESET_CYCLES + cycles - 1
+
+
+def test_bridges_carry_the_ports_in_order():
+    ports = cosim.bridge_ports(cosim.LOGIC)
+    assert ports["asarinputs"] == (cosim.INPUTS, cosim.DIGITAL_INPUTS)
+    assert ports["asar"] == (cosim.DIGITAL_INPUTS, ["d_" + name for name in cosim.OUTPUTS])
+    assert ports["asaroutputs"] == (["d_" + name for name in cosim.OUTPUTS], cosim.OUTPUTS)
+
+
+def test_bridges_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(RecordError):
+        cosim.bridge_ports(tmp_path / "none.spice")
+    path = tmp_path / "logic.spice"
+    path.write_text(cosim.LOGIC.read_text().replace("asaroutputs [", "asaroutputs "))
+    with pytest.raises(RecordError):
+        cosim.bridge_ports(path)
+
+
+def test_search_deck_keeps_the_core_deck_order():
+    """The search deck reads the fixture's instances before its own, as the core deck does, so that a
+    mismatch sample gives the core the same draws in both."""
+    for path in (pulse.CORE_DECK, cosim.SEARCH_DECK):
+        lines = [line.split()[1] for line in path.read_text().splitlines() if line.lower().startswith(".include")]
+        assert lines[:4] == ["../cells/integ1.spice", "../cells/flrz_core.spice", "bias_reference.spice",
+                             "core_fixture.spice"]
+        body = path.read_text().split("core_fixture.spice", 1)[1]
+        assert not [line for line in body.splitlines() if line.lower().startswith("x") and "sar" not in line]
 
 
 def test_width_table_round_trip(tmp_path):
@@ -163,3 +191,12 @@ def test_width_steps_in_percent_of_78_ns():
     uneven = [60e-9, 63.9e-9, 65.46e-9, 64.68e-9, 66.24e-9]
     assert cosim.width_steps_pct(uneven) == pytest.approx((-1.0, 5.0))
     assert cosim.width_steps_pct(uneven[::-1]) == pytest.approx((-5.0, 1.0))
+
+
+def test_judged_widths_take_the_last_pulse_of_each_trial():
+    trims = [0, 16, 16, 8, 8, 12, 12, 12]
+    widths = {cycle: (60 + cycle) * 1e-9 for cycle in range(8)}
+    judged = cosim.judged_widths(trims, widths, 1, 7)
+    assert judged == pytest.approx({16: 62e-9, 8: 64e-9, 12: 66e-9})
+    backwards = cosim.judged_widths(trims[::-1], {7 - cycle: width for cycle, width in widths.items()}, 1, 7)
+    assert backwards == pytest.approx({12: 65e-9, 8: 63e-9, 16: 61e-9})

@@ -1,10 +1,16 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from ctdsm import loopmeasure
+from ctdsm import loopmeasure, model
+from ctdsm.loopdesign import FULL_SCALE
 from ctdsm.measure import RecordError
 
 PERIOD = 195.3125e-9
+FAKE = Path(__file__).parent / "cases" / "model_fake_run.py"
+RUSAGE = Path(__file__).parent / "cases" / "loop_rusage.log"
 
 
 def test_first_settled():
@@ -62,3 +68,50 @@ def test_headroom_either_rail_and_order(low, high):
     wanted = min(low, 1.8 - high)
     assert loopmeasure.headroom(supply, nodes) == pytest.approx(wanted)
     assert loopmeasure.headroom(supply, nodes[::-1]) == pytest.approx(wanted)
+
+
+# the model's DC mean and its agreement with the transistors
+
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    return model.build(tmp_path_factory.mktemp("verilator"), "verilator")
+
+
+@pytest.mark.parametrize("level", [0.25, -0.25, 0.125])
+def test_model_dc_mean_follows_the_input(compiled, tmp_path, level):
+    found = loopmeasure.model_dc_mean(compiled, model.Parameters.ideal(), tmp_path, dc=level * FULL_SCALE)
+    print(f"input {level:+.3f} FS: model sinc2 mean {found:+.5f} FS")
+    assert found == pytest.approx(level, abs=2e-3)
+
+
+@pytest.mark.parametrize("mode", ["short_bits", "garbled_bits", "crash"])
+def test_model_dc_mean_fails_on_a_bad_run(tmp_path, mode):
+    handle = model.Handle("fake", [sys.executable, str(FAKE), mode])
+    with pytest.raises((RecordError, RuntimeError)):
+        loopmeasure.model_dc_mean(handle, model.Parameters.ideal(), tmp_path)
+
+
+def test_agreement_in_both_orders():
+    assert loopmeasure.agreement_pct_fs(0.2530, 0.2545) == pytest.approx(0.15)
+    assert loopmeasure.agreement_pct_fs(0.2545, 0.2530) == pytest.approx(0.15)
+    assert loopmeasure.agreement_pct_fs(0.25, -0.25) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("means", [(float("nan"), 0.25), (0.25, float("inf")), (1.5, 0.25), (0.25, None)])
+def test_agreement_fails_without_two_means(means):
+    with pytest.raises(RecordError):
+        loopmeasure.agreement_pct_fs(*means)
+
+
+# ngspice's own counts
+
+def test_run_counts_reads_rusage():
+    counts = loopmeasure.run_counts(RUSAGE.read_text())
+    assert counts == {"iterations": 476191, "accepted": 108702, "rejected": 23523}
+
+
+def test_run_counts_fails_without_them():
+    with pytest.raises(RecordError):
+        loopmeasure.run_counts("Total iterations = 12\nAccepted timepoints = 5\n")
+    with pytest.raises(RecordError):
+        loopmeasure.run_counts("Total iterations = 12\nAccepted timepoints = five\nRejected timepoints = 1\n")

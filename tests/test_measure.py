@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from ctdsm import measure
+from ctdsm.measure import RecordError
 
 
 def pattern(ones, minus, length=400):
@@ -80,3 +81,14 @@ def test_sndr_fails_on_truncated_record():
 def test_sndr_fails_on_signal_outside_band():
     with pytest.raises(measure.RecordError):
         measure.sndr(synthetic(70.0), 128, 300)
+
+
+def test_pooled_sndr_averages_noise_power():
+    assert measure.pooled_sndr([80.0, 80.0]) == pytest.approx(80.0)
+    # noise powers of 1e-8 and 0.5e-8 pool to 0.75e-8
+    assert measure.pooled_sndr([80.0, 83.0103]) == pytest.approx(81.2494, abs=1e-3)
+    assert measure.pooled_sndr([83.0103, 80.0]) == pytest.approx(81.2494, abs=1e-3)
+    with pytest.raises(RecordError):
+        measure.pooled_sndr([])
+    with pytest.raises(RecordError):
+        measure.pooled_sndr([80.0, float("nan")])

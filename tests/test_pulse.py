@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -28,10 +30,17 @@ def record(path, start=6e-9, width=78e-9, current=25e-6, late=True, stop=None, s
         "i(vsupply)": -60e-6 * np.ones_like(time),
         "i(vsummingp)": -current * high,
         "i(vsummingn)": current * high,
+        "v(xdut.ta)": np.zeros_like(time),
+        "v(xdut.tb)": np.zeros_like(time),
     }
     rows = np.column_stack([time] + [columns[name] for name in pulse.PROBES])
     path.write_text(" ".join(NAMES) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
     return path
+
+
+def test_core_deck_writes_the_probes():
+    lines = [line for line in pulse.CORE_DECK.read_text().splitlines() if line.startswith("wrdata ")]
+    assert lines == [f"wrdata core.txt {' '.join(pulse.PROBES)}"]
 
 
 def test_code_bits_least_significant_first():
@@ -129,3 +138,50 @@ def test_search_record_may_end_inside_a_long_pulse(tmp_path):
 def test_settled_flags_a_stray_pulse_before_the_clock(tmp_path):
     assert pulse.settled(Waveform(record(tmp_path / "clean.txt")), VDD)
     assert not pulse.settled(Waveform(record(tmp_path / "stray.txt", stray=True)), VDD)
+
+
+def two_cycles(path, widths=(70e-9, 78e-9), start=6e-9, current=25e-6):
+    """A record of two clock cycles with a pulse of its own width in each, as the core deck writes it."""
+    stop = pulse.stop_time(True, pulse.edge(pulse.MEASURED_CYCLE))
+    time = np.append(np.arange(0, stop, 0.1e-9), stop)
+    high, clock, strobe, late = (np.zeros_like(time, dtype=bool) for _ in range(4))
+    for cycle, width in enumerate(widths):
+        edge = pulse.edge(cycle)
+        high |= (time >= edge + start) & (time < edge + start + width)
+        clock |= (time >= edge) & (time < edge + pulse.PERIOD / 2)
+        strobe |= (time >= edge + pulse.STROBE_DELAY) & (time < edge + pulse.STROBE_DELAY + 20e-9)
+        late = np.where(time > edge + pulse.STROBE_DELAY + start, width > pulse.STROBE_DELAY, late)
+    columns = {"v(clk)": VDD * clock, "v(strobe)": VDD * strobe, "v(pulse)": VDD * high, "v(strobe_d)": VDD * strobe,
+               "v(too_long)": VDD * late, "i(vsupply)": -60e-6 * np.ones_like(time), "i(vsummingp)": -current * high,
+               "i(vsummingn)": current * high, "v(xdut.ta)": np.zeros_like(time), "v(xdut.tb)": np.zeros_like(time)}
+    rows = np.column_stack([time] + [columns[name] for name in pulse.PROBES])
+    path.write_text(" ".join(NAMES) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+@pytest.mark.parametrize("widths", [(70e-9, 78.5e-9), (78.5e-9, 70e-9)])
+def test_measure_takes_the_second_pulse(tmp_path, monkeypatch, widths):
+    def fake_run(deck, folder, timeout=1800):
+        assert ".param code2=1" in deck and ".param half=1" in deck and ".param vdd=1.8" in deck
+        two_cycles(Path(folder) / "core.txt", widths)
+        return ""
+
+    monkeypatch.setattr(pulse.kit, "run", fake_run)
+    monkeypatch.setattr(pulse.kit, "fill", lambda template, header, netlist, parameters, temp:
+                        "\n".join(f".param {name}={value}" for name, value in parameters.items()))
+    found = pulse.measure("header", "netlist", tmp_path, VDD, 27, 12, 1)
+    assert found["width"] == pytest.approx(widths[1], abs=0.15e-9)
+    assert found["too_long"] is (widths[1] > pulse.STROBE_DELAY)
+    assert found["charge_width"] == pytest.approx(widths[1], abs=0.15e-9)
+
+
+def test_measure_fails_on_a_run_cut_short(tmp_path, monkeypatch):
+    def fake_run(deck, folder, timeout=1800):
+        two_cycles(Path(folder) / "core.txt", (78e-9,))
+        lines = (Path(folder) / "core.txt").read_text().splitlines()
+        (Path(folder) / "core.txt").write_text("\n".join(lines[:2500]) + "\n")
+        return ""
+
+    monkeypatch.setattr(pulse.kit, "run", fake_run)
+    monkeypatch.setattr(pulse.kit, "fill", lambda *arguments: "")
+    with pytest.raises(RecordError):
+        pulse.measure("header", "netlist", tmp_path, VDD, 27, 12, 1)

@@ -12,14 +12,14 @@ from .measure import RecordError
 from .waveform import Waveform, crossings
 
 ROOT = Path(__file__).resolve().parents[2]
-VCM = 0.9
 BOLTZMANN = 1.380649e-23
 NOISE_BAND = (20.0, 20e3)
-
-# The integrator's noise is taken at 100 C, the noise row's temperature, at every corner. At -20 C the
-# noise bench's DC no longer balances the static DAC current within its servo's range, and the hot
-# figure is the larger one.
-NOISE_TEMP = 100
+NOISE_DECK = ROOT / "benches" / "noise.sp"
+INTEG1_DECK = ROOT / "benches" / "integ1_response.sp"
+INTEG2_DECK = ROOT / "benches" / "integ2_response.sp"
+QUANTIZER_DECK = ROOT / "benches" / "quantizer_offset.sp"
+CROSSING_DECK = ROOT / "benches" / "crossing.sp"
+NOISE_OFFSET_MV = 20.0
 
 # Fit range of the integrators' responses. Above it the OTAs' second poles and the feedthrough of C
 # take over; below the knee the fit is weighted down, because the loop's coefficients lie in mid-band.
@@ -28,11 +28,12 @@ FIT_HIGH = 5e6
 FIT_KNEE = 1e3
 FIT_LOW_WEIGHT = 0.2
 
-# differential input that drives an integrator's OTA to its rails in the swing runs
-OVERDRIVE = 0.3
+# values that the decks print or write
+SWINGS = ("swing_positive", "swing_negative")
+QUANTIZER_VECTORS = ("v(clk)", "v(d)", "v(inputp)", "v(inputn)")
+CROSSING_VALUES = ("trip_coarse", "trip_middle", "trip", "gain", "capacitance_a", "capacitance_b", "onoise_total")
 
-# quantizer offset search: a ramp of the differential input, one decision a cycle
-RAMP_MV = 3.0
+# quantizer offset search: one decision a cycle on each ramp of the differential input
 RAMP_CYCLES = 30
 
 
@@ -133,128 +134,12 @@ def _complex(data):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def _bias_lines():
-    return f"""* supply and common mode
-vsupply vdd 0 {{vdd}}
-vcommon vcmsource 0 {VCM}
-rcommon vcmsource vcm 100
-
-* IBIAS from the testbench reference, and the bias cell with its other loads
-vreference reference 0 {{reference_volts}}
-xreference vdd reference ibias 0 bias_reference
-xbias vdd 0 ibias ib1 ib2 ibflrz ibdac bias
-XMFLRZ ibflrz ibflrz 0 0 sky130_fd_pr__nfet_01v8 W=12 L=4 nf=4 ad=1.74 as=2.61 pd=7.16 ps=10.74
-"""
+def integ1_deck(header, netlist, template=INTEG1_DECK):
+    return kit.fill(template, header, netlist)
 
 
-def _includes(header, netlist):
-    return f""".include {Path(header).resolve()}
-.include {Path(netlist).resolve()}
-.include {ROOT}/cells/integ1.spice
-.include {ROOT}/cells/integ2.spice
-.include {ROOT}/benches/bias_reference.spice
-"""
-
-
-def _swing_lines(output):
-    """Control lines that drive the integrator's input both ways to the rails and print the output swings."""
-    lines = ["* swing with the OTA driven to its rails, both ways"]
-    for name, sign in (("swing_negative", 1), ("swing_positive", -1)):
-        lines += [f"alter vinputp dc = {VCM + sign * OVERDRIVE / 2}", f"alter vinputn dc = {VCM - sign * OVERDRIVE / 2}",
-                  "op", f"let {name} = v({output}p) - v({output}n)", f"print {name}"]
-    return "\n".join(lines)
-
-
-def integ1_deck(header, netlist):
-    return f"""* First integrator response, DAC current and swing
-{_includes(header, netlist)}
-{_bias_lines()}
-* DAC cells idle, steering into VCM
-vup up 0 0
-vupb upb 0 {{vdd}}
-vdn dn 0 0
-vdnb dnb 0 {{vdd}}
-vdump dump 0 {{vdd}}
-vdumpb dumpb 0 0
-xdac vdd 0 ibdac up upb dn dnb dump dumpb vgp vgn vcm dac_cell
-
-* input through the source impedance, and a current into the summing nodes
-vinputp sourcep 0 dc {VCM} ac 0.5
-vinputn sourcen 0 dc {VCM} ac 0.5 180
-rinputp sourcep inp 50
-rinputn sourcen inn 50
-iinjectp 0 vgp dc 0 ac 0
-iinjectn vgn 0 dc 0 ac 0
-
-* first integrator with the next stage and the quantizer as its load
-xint1 vdd 0 inp inn vgp vgn x1p x1n vcm ib1 integ1
-xint2 vdd 0 x1p x1n x2p x2n vcm ib2 integ2
-xquantizer vdd 0 x2p x2n clk d db dout quantizer
-vclock clocksource 0 0
-rclock clocksource clk 200
-
-* wire loads as in the top level
-cwirevgp vgp 0 25f
-cwirevgn vgn 0 25f
-cwirex1p x1p 0 20f
-cwirex1n x1n 0 20f
-cwirex2p x2p 0 20f
-cwirex2n x2n 0 20f
-
-.control
-* voltage response
-ac dec 20 0.1 1g
-let response = v(x1p) - v(x1n)
-wrdata voltage.txt response
-
-* response to 1 A into vgp and out of vgn
-alter @vinputp[acmag] = 0
-alter @vinputn[acmag] = 0
-alter @iinjectp[acmag] = 1
-alter @iinjectn[acmag] = 1
-ac dec 20 0.1 1g
-let response = v(x1p) - v(x1n)
-wrdata current.txt response
-
-{_swing_lines("x1")}
-.endc
-.end
-"""
-
-
-def integ2_deck(header, netlist):
-    return f"""* Second integrator response and swing
-{_includes(header, netlist)}
-{_bias_lines()}
-* input from the first integrator's outputs, through 100 Ohm
-vinputp sourcep 0 dc {VCM} ac 0.5
-vinputn sourcen 0 dc {VCM} ac 0.5 180
-rinputp sourcep x1p 100
-rinputn sourcen x1n 100
-
-* second integrator with the quantizer as its load
-xint2 vdd 0 x1p x1n x2p x2n vcm ib2 integ2
-xquantizer vdd 0 x2p x2n clk d db dout quantizer
-vclock clocksource 0 0
-rclock clocksource clk 200
-XMOTA1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDAC ibdac ibdac vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=7.25 pd=23.16 ps=28.95
-
-* wire loads as in the top level
-cwirex1p x1p 0 20f
-cwirex1n x1n 0 20f
-cwirex2p x2p 0 20f
-cwirex2n x2n 0 20f
-
-.control
-ac dec 20 0.1 1g
-let response = v(x2p) - v(x2n)
-wrdata voltage.txt response
-
-{_swing_lines("x2")}
-.endc
-.end
-"""
+def integ2_deck(header, netlist, template=INTEG2_DECK):
+    return kit.fill(template, header, netlist)
 
 
 def swing(found):
@@ -268,7 +153,7 @@ def swing(found):
 def integ1(header, netlist, folder):
     """tau1 = Rin C1, c1, gain1, gbw1 and swing1 from AC and DC runs of the first integrator."""
     folder = Path(folder)
-    found = _run(integ1_deck(header, netlist), folder, ("swing_positive", "swing_negative"))
+    found = _run(integ1_deck(header, netlist), folder, SWINGS)
     frequency, voltage = _complex(_read_columns(folder / "voltage.txt", 3))
     fit = fit_integrator(frequency, voltage)
     frequency_i, current = _complex(_read_columns(folder / "current.txt", 3))
@@ -283,7 +168,7 @@ def integ1(header, netlist, folder):
 def integ2(header, netlist, folder):
     """tau2 = R2 C2, tauz = Rz C2, gain2, gbw2 and swing2 from AC and DC runs of the second integrator."""
     folder = Path(folder)
-    found = _run(integ2_deck(header, netlist), folder, ("swing_positive", "swing_negative"))
+    found = _run(integ2_deck(header, netlist), folder, SWINGS)
     frequency, voltage = _complex(_read_columns(folder / "voltage.txt", 3))
     fit = fit_integrator(frequency, voltage, zero=True)
     return {"tau2": fit["tau"], "tauz": fit["tauz"], "gain2": fit["gain"], "gbw2": fit["gbw"],
@@ -292,30 +177,18 @@ def integ2(header, netlist, folder):
 
 # first integrator's input-referred noise
 
-def noise_deck(header, netlist, cells, temp=NOISE_TEMP):
-    """The noise bench's own deck at temp, with the listed cells taken from the netlist."""
-    text = (ROOT / "benches" / "noise.sp").read_text()
-    lines = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            name = Path(words[1]).name
-            if Path(name).stem in cells:
-                continue
-            folder = ROOT / "cells" if words[1].startswith("../cells/") else ROOT / "benches"
-            line = f".include {folder / name}"
-        lines.append(line)
-    title, body = lines[0], "\n".join(lines[1:])
-    return f"{title}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n.temp {temp}\n{body}\n"
+def noise_deck(header, netlist, temp, template=NOISE_DECK):
+    """The noise bench's own deck at temp."""
+    return kit.fill(template, header, netlist, temp=temp)
 
 
-def noise_density(header, netlist, folder, cells):
-    """Input-referred noise of the first integrator over the band at NOISE_TEMP, and its density as white noise."""
+def noise_density(header, netlist, folder, temp, template=NOISE_DECK):
+    """Input-referred noise of the first integrator over the band at temp, and its density as white noise."""
     folder = Path(folder)
-    found = _run(noise_deck(header, netlist, cells), folder, ("offset_p_mv", "offset_n_mv", "servo_mv"))
+    found = _run(noise_deck(header, netlist, temp, template), folder, ("offset_p_mv", "offset_n_mv", "servo_mv"))
     worst = noisefold.worst_offset(found["offset_p_mv"], found["offset_n_mv"])
-    if worst > 20.0:
-        raise RecordError(f"the noise run's outputs sit {worst:.1f} mV from VCM with the DAC on")
+    if worst > NOISE_OFFSET_MV:
+        raise RecordError(f"the noise run's outputs sit {worst:.1f} mV from VCM with the DAC on at {temp:g} C")
     outputs = noisefold.output_devices(Path(netlist).read_text())
     _, total, _ = noisefold.fold(noisefold.read_parts(folder / "noise_parts.txt"), outputs)
     return {"noise_uvrms": total * 1e6, "noise_density": total / math.sqrt(NOISE_BAND[1] - NOISE_BAND[0])}
@@ -323,39 +196,8 @@ def noise_density(header, netlist, folder, cells):
 
 # quantizer offset
 
-def quantizer_deck(header, netlist, period=pulse.PERIOD):
-    span = RAMP_MV * 1e-3
-    ramp = RAMP_CYCLES * period
-    first = period / 2
-    return f"""* Quantizer offset from a slow input ramp, up then down
-.include {Path(header).resolve()}
-.include {Path(netlist).resolve()}
-
-vsupply vdd 0 {{vdd}}
-vclock clocksource 0 pulse(0 {{vdd}} {first} 0.2n 0.2n {period / 2 - 0.2e-9} {period})
-XRclock clocksource clk 0 sky130_fd_pr__res_high_po W=2.85 L=0.5
-
-* differential input from -{RAMP_MV} mV to +{RAMP_MV} mV and back, through 2 kOhm a side
-vinputp inputp 0 pwl(0 {VCM - span / 2} {ramp} {VCM + span / 2} {2 * ramp} {VCM - span / 2})
-vinputn inputn 0 pwl(0 {VCM + span / 2} {ramp} {VCM - span / 2} {2 * ramp} {VCM + span / 2})
-XRinputp inputp inp 0 sky130_fd_pr__res_high_po W=1 L=5
-XRinputn inputn inn 0 sky130_fd_pr__res_high_po W=1 L=5
-
-xquantizer vdd 0 inp inn clk d db dout quantizer
-cloadd d 0 30f
-cloaddb db 0 30f
-cloaddout dout 0 100f
-
-.tran 0.1n {2 * ramp}
-.save v(clk) v(d) v(inputp) v(inputn)
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata quantizer.txt v(clk) v(d) v(inputp) v(inputn)
-.endc
-.end
-"""
+def quantizer_deck(header, netlist, vdd, period=pulse.PERIOD, template=QUANTIZER_DECK):
+    return kit.fill(template, header, netlist, {"vdd": vdd, "period": period, "ramp_cycles": RAMP_CYCLES})
 
 
 def trip_points(edges, inputs, decisions):
@@ -376,21 +218,19 @@ def trip_points(edges, inputs, decisions):
 def quantizer_offset(header, netlist, folder, vdd):
     """Differential input at which the quantizer's decision changes, the mean of both ramp directions."""
     folder = Path(folder)
-    _run(quantizer_deck(header, netlist), folder)
+    _run(quantizer_deck(header, netlist, vdd), folder)
     wave = Waveform(folder / "quantizer.txt")
-    edges = crossings(wave.time, wave["v(clk)"], vdd / 2, True)
+    clock, decision, positive, negative = QUANTIZER_VECTORS
+    edges = crossings(wave.time, wave[clock], vdd / 2, True)
     if edges.size < RAMP_CYCLES:
         raise RecordError(f"{folder} holds {edges.size} clock edges, fewer than {RAMP_CYCLES}")
-    inputs = wave.at("v(inputp)", edges) - wave.at("v(inputn)", edges)
-    decisions = wave.at("v(d)", edges + 20e-9) > vdd / 2
+    inputs = wave.at(positive, edges) - wave.at(negative, edges)
+    decisions = wave.at(decision, edges + 20e-9) > vdd / 2
     rising, falling = trip_points(edges, inputs, decisions)
     return {"offset": (rising + falling) / 2, "offset_hysteresis": rising - falling}
 
 
 # trimmed core: Idac, td, Tp and the timing pair's slope at the crossing
-
-TIMING_PROBES = ["v(xdut.ta)", "v(xdut.tb)"]
-
 
 def crossing(time, first, second, start, stop):
     """Time, voltage and slope of first - second where it rises through zero between start and stop."""
@@ -413,97 +253,48 @@ def crossing(time, first, second, start, stop):
 
 
 def core(header, netlist, folder, vdd, temp, code):
-    """Idac, td and Tp of the core at a trimmed code with trim_half high, and the timing pair at the crossing."""
-    folder = Path(folder)
-    stop = pulse.stop_time(True)
-    deck = pulse.deck(header, netlist, vdd, temp, code, 1, stop, probes=pulse.PROBES + TIMING_PROBES)
-    try:
-        kit.run(deck, folder)
-    except RuntimeError as error:
-        raise SystemExit(f"blocks: {error}") from None
-    wave = Waveform(folder / "core.txt", stop=stop)
-    if not pulse.settled(wave, vdd):
-        raise RecordError(f"the run latch fired before the first clock edge in {folder}")
-    found = pulse.analyse(wave, vdd)
-    start = pulse.FIRST_EDGE + found["start_delay"]
+    """Idac, td and Tp of the core at a trimmed code with trim_half high, and the timing pair at the crossing,
+    all on the pulse of a running clock that the trim bench measures."""
+    wave = pulse.run(header, netlist, Path(folder), vdd, temp, code, 1)
+    edge = pulse.edge(pulse.MEASURED_CYCLE)
+    found = pulse.analyse(wave, vdd, True, edge)
+    start = edge + found["start_delay"]
     when, voltage, slope = crossing(wave.time, wave["v(xdut.ta)"], wave["v(xdut.tb)"], start, start + found["width"])
     return {"idac": found["dac_current"], "td": found["start_delay"], "tp": found["charge_width"],
-            "pulse_width": found["width"], "crossing_time": when - pulse.FIRST_EDGE, "crossing_volts": voltage,
+            "pulse_width": found["width"], "crossing_time": when - edge, "crossing_volts": voltage,
             "crossing_slope": slope}
 
 
 # pulse-width jitter: kT/C of the timing pair and the comparator's noise over the slope at the crossing
 
-def comparator_deck(header, netlist, vdd, code, voltage):
-    trim = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd * value}" for bit, value in enumerate(pulse.code_bits(code)))
-    return f"""* Pulse generator at its crossing: trip point, timing capacitance and comparator noise
-.include {Path(header).resolve()}
-.include {Path(netlist).resolve()}
-.include {ROOT}/benches/bias_reference.spice
+# Each operating point of the crossing costs about 0.1 s, so the trip is found by three nested sweeps
+# of 21, 21 and 11 points in place of one of 1,001 at the finest step.
+TRIP_SPAN = 0.05
+TRIP_STEPS = (5e-3, 0.5e-3, 0.1e-3)
 
-vsupply vdd 0 {vdd}
-vreference reference 0 {{reference_volts}}
-xreference vdd reference ibias 0 bias_reference
-xbias vdd 0 ibias ib1 ib2 ibflrz ibdac bias
-XMOTA1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMOTA2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDAC ibdac ibdac vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=7.25 pd=23.16 ps=28.95
 
-* clock and strobe low, decision 1, trim code as in the trimmed core
-vclock clk 0 0
-vstrobe strobe 0 0
-vdata d 0 {vdd}
-vdatab db 0 0
-{trim}
-vtrimhalf trim_half 0 {vdd}
+def crossing_deck(header, netlist, vdd, code, voltage, template=CROSSING_DECK):
+    parameters = {"vdd": vdd, "crossing": voltage, "trip_span": TRIP_SPAN}
+    parameters |= dict(zip(("trip_coarse_step", "trip_middle_step", "trip_fine_step"), TRIP_STEPS))
+    parameters |= {f"code{bit}": value for bit, value in enumerate(pulse.code_bits(code))}
+    return kit.fill(template, header, netlist, parameters)
 
-* timing pair held at the crossing through its ports
-vta ta 0 dc {voltage} ac 1
-vtb tb 0 dc {voltage} ac 0
 
-xpulse vdd 0 clk d db strobe ibflrz ta tb up upb dn dnb dump dumpb pulse strobe_d too_long flrz_pulse
-xtrim vdd 0 ta tb trim4 trim3 trim2 trim1 trim0 trim_half trim_bank
-cwireta ta 0 4f
-cwiretb tb vdd 4f
-
-.control
-* trip point of the comparator's output stage
-dc vta {voltage - 0.05} {voltage + 0.05} 0.1m
-let middle = {vdd / 2}
-meas dc trip when v(xpulse.o3)=middle
-print trip
-alter vta dc = trip
-op
-print v(xpulse.o3)
-
-* gain to the output stage, and the pair's capacitance from the port currents at 1 MHz
-ac lin 1 1e3 1e3
-let gain = mag(v(xpulse.o3))
-print gain
-ac lin 1 1e6 1e6
-let capacitance_a = imag(-i(vta)) / (2 * pi * 1e6)
-print capacitance_a
-alter @vta[acmag] = 0
-alter @vtb[acmag] = 1
-ac lin 1 1e6 1e6
-let capacitance_b = imag(-i(vtb)) / (2 * pi * 1e6)
-print capacitance_b
-alter @vta[acmag] = 1
-alter @vtb[acmag] = 0
-
-* output noise of the comparator, integrated
-noise v(xpulse.o3) vta dec 20 1k 10g
-print onoise_total
-.endc
-.end
-"""
+def nested_trip(found, voltage):
+    """The finest sweep's trip, checked to lie inside the step of each coarser sweep that it refines."""
+    sweeps = [("", voltage, TRIP_SPAN), ("trip_coarse", found["trip_coarse"], TRIP_STEPS[0]),
+              ("trip_middle", found["trip_middle"], TRIP_STEPS[1]), ("trip", found["trip"], TRIP_STEPS[2])]
+    for (_, outer, span), (name, inner, _) in zip(sweeps, sweeps[1:]):
+        if abs(inner - outer) > span * 1.001:
+            raise RecordError(f"the crossing run's {name} of {inner:.6g} V lies outside {outer:.6g} +- {span:g} V")
+    return found["trip"]
 
 
 def width_jitter(header, netlist, folder, vdd, temp, code, voltage, slope):
     """sigma_w from the pair's kT/C and the comparator's input noise, both over the slope at the crossing."""
     folder = Path(folder)
-    found = _run(comparator_deck(header, netlist, vdd, code, voltage), folder,
-                 ("trip", "gain", "capacitance_a", "capacitance_b", "onoise_total"))
+    found = _run(crossing_deck(header, netlist, vdd, code, voltage), folder, CROSSING_VALUES)
+    nested_trip(found, voltage)
     if found["gain"] <= 1 or found["capacitance_a"] <= 0 or found["capacitance_b"] <= 0 or slope <= 0:
         raise RecordError(f"the crossing run gives gain {found['gain']:.3g}, capacitances {found['capacitance_a']:.3g} "
                           f"and {found['capacitance_b']:.3g} F and slope {slope:.3g} V/s")

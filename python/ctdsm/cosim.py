@@ -1,5 +1,6 @@
 """Trim search by trim_sar, co-simulated with the FLRZ core, and the width against the trim code."""
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -11,13 +12,12 @@ from .waveform import Waveform
 
 ROOT = Path(__file__).resolve().parents[2]
 SOURCE = ROOT / "rtl" / "trim_sar.sv"
+SEARCH_DECK = ROOT / "benches" / "trim_search.sp"
+LOGIC = ROOT / "benches" / "trim_sar_logic.spice"
 RESET_CYCLES = 1
 SPARE_CYCLES = 1
 EDGE_LIMIT = 64
 READ_DELAY = 50e-9
-BRIDGE_DELAY = 10e-12
-BRIDGE_EDGE = 0.1e-9
-LOGIC_DELAY = 0.1e-9
 INPUTS = ["clk", "sar_reset_n", "sar_enable", "too_long"] + ["sar_fuse"] * pulse.BITS
 DIGITAL_INPUTS = ["d_clk", "d_reset_n", "d_enable", "d_too_long"] + [f"d_fuse{bit}"
                                                                      for bit in reversed(range(pulse.BITS))]
@@ -25,7 +25,6 @@ TRIM = [f"sar_trim{bit}" for bit in reversed(range(pulse.BITS))]
 CODE = [f"sar_code{bit}" for bit in reversed(range(pulse.BITS))]
 OUTPUTS = TRIM + ["sar_half"] + CODE + ["sar_done"]
 WIDTH_HEADER = "code,width_ns"
-PROBES = ["v(clk)", "v(strobe)", "v(pulse)", "v(strobe_d)", "v(too_long)"] + [f"v({name})" for name in OUTPUTS]
 
 WRAPPER = f"""`timescale 1ns / 1ps
 module trim_sar_cosim (
@@ -68,12 +67,17 @@ endmodule
 
 def edge(cycle):
     """Time of a rising clock edge, counted from the run's first."""
-    return pulse.FIRST_EDGE + cycle * pulse.PERIOD
+    return pulse.edge(cycle)
 
 
 def record_end(cycles):
     """End of a run: the last cycle stops once its pulse has been sampled."""
     return pulse.stop_time(False, edge(cycles - 1))
+
+
+def reset_end():
+    """End of trim_sar's reset, a quarter period ahead of the first edge that it sees."""
+    return edge(RESET_CYCLES) - pulse.PERIOD / 4
 
 
 def compile_logic(folder, source=SOURCE):
@@ -120,50 +124,28 @@ def count_cycles(folder):
     return counts[0]
 
 
-def logic_section(vdd, image, reset_at):
-    """Bridges, stimuli and the d_cosim instance around trim_sar; its outputs appear as analog nodes."""
-    return f"""* trim_sar in Icarus, held in reset at first, enabled from the start, no fuses blown
-vsarreset sar_reset_n 0 pwl(0 0 {reset_at:.6g} 0 {reset_at + 0.2e-9:.6g} {vdd})
-vsarenable sar_enable 0 {vdd}
-vsarfuse sar_fuse 0 0
-asarinputs [{' '.join(INPUTS)}] [{' '.join(DIGITAL_INPUTS)}] sar_adc
-asar [{' '.join(DIGITAL_INPUTS)}] [{' '.join('d_' + name for name in OUTPUTS)}] sar_logic
-asaroutputs [{' '.join('d_' + name for name in OUTPUTS)}] [{' '.join(OUTPUTS)}] sar_dac
-.model sar_adc adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY}
-.model sar_logic d_cosim simulation="ivlng" sim_args=["{Path(image).name}"] delay={LOGIC_DELAY}
-.model sar_dac dac_bridge out_low=0 out_high={vdd} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE}
-"""
+def bridge_ports(path):
+    """The input and output nodes of each XSPICE instance (asar...) of the logic section."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    ports = {}
+    for line in path.read_text().splitlines():
+        if line.lower().startswith("a"):
+            words = re.fullmatch(r"(\S+)\s+\[([^\]]*)\]\s+\[([^\]]*)\]\s+\S+\s*", line)
+            if not words:
+                raise RecordError(f"{path}: the line '{line}' is not an instance with an input and an output vector")
+            ports[words[1].lower()] = (words[2].split(), words[3].split())
+    if not ports:
+        raise RecordError(f"{path} holds no XSPICE instance")
+    return ports
 
 
-def deck(header, netlist, vdd, temp, image, cycles):
-    """The core bench of pulse.deck with its trim sources replaced by trim_sar through kit inverter pairs."""
-    stop = record_end(cycles)
-    lines = pulse.deck(header, netlist, vdd, temp, 0, 0, stop).split("\n")
-    sources = [line for line in lines if line.startswith("vtrim")]
-    if len(sources) != pulse.BITS + 1 or ".options method=gear" not in lines:
-        raise RuntimeError("pulse.deck no longer has the trim sources or the options line that this deck replaces")
-    end = lines.index(".options method=gear")
-    end -= lines[end - 1].startswith("*")
-    body = [line for line in lines[1:end] if not line.startswith("vtrim")]
-
-    # Drive each trim input through a second bench inverter ahead of the one that pulse.deck keeps.
-    drivers = [f"xsartrim{bit} sar_trim{bit} ntrim{bit} vdd 0 bench_inverter" for bit in range(pulse.BITS)]
-    drivers.append("xsarhalf sar_half ntrimhalf vdd 0 bench_inverter")
-    return "\n".join([f"* FLRZ core with trim_sar co-simulated, {cycles} cycles, {vdd} V, {temp} C"] + body + [
-        "* trim lines from trim_sar through kit inverter pairs", *drivers, "",
-        logic_section(vdd, image, edge(RESET_CYCLES) - pulse.PERIOD / 4),
-        "* Gear integration, because the trapezoidal rule rings in the summing-node currents after each switch edge.",
-        ".options method=gear",
-        f".tran 0.1n {stop}",
-        f".save {' '.join(PROBES)}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata cosim.txt {' '.join(PROBES)}",
-        ".endc",
-        ".end",
-        ""])
+def deck(header, netlist, vdd, temp, cycles):
+    """The search deck of benches/trim_search.sp for a run of the given number of cycles."""
+    parameters = {"vdd": vdd, "stop": record_end(cycles), "reset_at": reset_end(), "first_edge": pulse.FIRST_EDGE,
+                  "period": pulse.PERIOD, "strobe_delay": pulse.STROBE_DELAY}
+    return kit.fill(SEARCH_DECK, header, netlist, parameters, temp)
 
 
 def levels(wave, names, times, vdd):
@@ -214,19 +196,31 @@ def replay(trims, late, start, stop):
     return code
 
 
+def judged_widths(trims, widths, start, stop):
+    """The width of the last pulse of each trial code between cycles start and stop, the one that trim_sar judges."""
+    judged = {}
+    for cycle in range(start, stop):
+        judged[trims[cycle]] = widths[cycle]
+    return judged
+
+
 def search(header, netlist, folder, vdd=pulse.SEARCH_VDD, temp=pulse.SEARCH_TEMP, source=SOURCE):
-    """Trim search by trim_sar on the core's own TOO_LONG in one ngspice run; returns the code and the last width."""
+    """Trim search by trim_sar on the core's own TOO_LONG in one ngspice run.
+
+    Returns the code, the width of the pulse that trim_sar judged at each trial code, and the width
+    in the last cycle, the second with the final code and TRIM_HALF high.
+    """
     folder = Path(folder)
     print(f"cosim: compiling {source} with Icarus", flush=True)
-    image = compile_logic(folder, source)
+    compile_logic(folder, source)
     cycles = count_cycles(folder)
 
-    # Run reset, the search and one more cycle with the final code and TRIM_HALF high.
+    # Run reset, the search and one more cycle, whose pulse is the second with the final code and TRIM_HALF.
     total = RESET_CYCLES + cycles + SPARE_CYCLES
     print(f"cosim: trim_sar needs {cycles} cycles; running {total} cycles of the core at {vdd} V and {temp} C",
           flush=True)
     try:
-        kit.run(deck(header, netlist, vdd, temp, image, total), folder)
+        kit.run(deck(header, netlist, vdd, temp, total), folder)
     except RuntimeError as error:
         raise SystemExit(f"cosim: {error}") from None
     found = read(folder / "cosim.txt", vdd, total)
@@ -249,7 +243,8 @@ def search(header, netlist, folder, vdd=pulse.SEARCH_VDD, temp=pulse.SEARCH_TEMP
     if found["code"] != expected:
         raise RecordError(f"trim_sar settled on code {found['code']}, but the widths it was shown give {expected}")
     print(f"cosim: DONE after {cycles} cycles, code {found['code']}", flush=True)
-    return {"code": found["code"], "done": True, "cycles": cycles, "width": widths[total - 1],
+    judged = judged_widths(samples["trim"], widths, RESET_CYCLES, found["done_cycle"])
+    return {"code": found["code"], "done": True, "cycles": cycles, "width": widths[total - 1], "judged": judged,
             "too_long": [late[cycle] for cycle in range(RESET_CYCLES, total)]}
 
 

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import tempfile
 from pathlib import Path
@@ -86,6 +87,54 @@ def run(deck, folder=None, timeout=1800):
     """Run a deck in batch mode on one thread and return its output. Any error stops the caller."""
     folder = Path(folder or tempfile.mkdtemp(prefix="ctdsm-"))
     return finish(start(deck, folder), folder, timeout)
+
+
+def subcircuits(netlist):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text())}
+
+
+def fill(template, header, netlist, parameters=None, temp=None):
+    """A plain deck under benches/ made ready for a command bench's run folder.
+
+    The corner's models and the cells' netlist are included under the title, the deck's own relative
+    includes become absolute, those of cells that the netlist defines are dropped, and each parameter
+    is set again at the end, where it overrides the deck's default.
+    """
+    template = Path(template)
+    if not template.is_file():
+        raise SystemExit(f"{template} is missing")
+    defined = subcircuits(netlist)
+    lines = template.read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise SystemExit(f"{template} does not begin with a title line")
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            path = Path(words[1].strip("\"'"))
+            if not path.is_absolute():
+                path = (template.parent / path).resolve()
+            if path.stem.lower() in defined:
+                continue
+            if not path.is_file():
+                raise SystemExit(f"{template} includes {path}, which is missing")
+            line = f".include {path}"
+        body.append(line)
+    end = max((index for index, line in enumerate(body) if line.strip().lower() == ".end"), default=None)
+    if end is None:
+        raise SystemExit(f"{template} has no .end line")
+    settings = [f".param {name}={value:.15g}" if isinstance(value, float) else f".param {name}={value}"
+                for name, value in (parameters or {}).items()]
+    top = [lines[0], f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
+    top += [f".temp {temp:g}"] if temp is not None else []
+    return "\n".join(top + body[:end] + settings + body[end:]) + "\n"
+
+
+def cpu_seconds():
+    """CPU time of this process and of every finished child, such as ngspice and the model's runs."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def bench_files(bench):

@@ -1,9 +1,18 @@
-"""Figures of the whole-modulator run: start-up, headroom and pulses per cycle."""
+"""Figures of the whole-modulator run: start-up, headroom, pulses per cycle and the model's agreement."""
+
+import math
+import re
 
 import numpy as np
 
-from .measure import RecordError
+from . import model
+from .loopdesign import FULL_SCALE
+from .measure import RECORD, SETTLING, RecordError, sinc2_mean
 from .waveform import pulse_widths
+
+DC_INPUT = 0.25 * FULL_SCALE
+MODEL_SEED = 1
+RUN_COUNTS = {"iterations": "Total iterations", "accepted": "Accepted timepoints", "rejected": "Rejected timepoints"}
 
 
 def first_settled(good):
@@ -44,3 +53,29 @@ def extra_pulses(counts):
     """Pulses beyond the first in every cycle."""
     counts = np.asarray(counts)
     return int(np.sum(np.clip(counts - 1, 0, None)))
+
+
+def model_dc_mean(handle, parameters, folder, dc=DC_INPUT):
+    """Sinc^2 mean of the loop model's bits at a DC input, over the loop bench's record, in full scale."""
+    stimulus = model.Stimulus(dc=dc, samples=SETTLING + RECORD, noise=True, width_jitter=True, seed=MODEL_SEED)
+    bits, _ = model.run(handle, parameters, stimulus, folder)
+    return sinc2_mean(bits)
+
+
+def agreement_pct_fs(model_mean, loop_mean):
+    """Distance between the model's and the transistors' DC means, each in full scale, in % FS."""
+    for name, value in (("model", model_mean), ("transistor", loop_mean)):
+        if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value) or abs(value) > 1:
+            raise RecordError(f"the {name} mean {value!r} is not a number within full scale")
+    return abs(model_mean - loop_mean) * 100
+
+
+def run_counts(log):
+    """Newton iterations and accepted and rejected timepoints from the rusage lines of an ngspice log."""
+    counts = {}
+    for key, label in RUN_COUNTS.items():
+        found = re.findall(rf"(?m)^{label} = (\d+)\s*$", log)
+        if not found:
+            raise RecordError(f"the ngspice log has no line '{label} = count'")
+        counts[key] = int(found[-1])
+    return counts

@@ -66,6 +66,14 @@ def sndr(bits, osr, cycles, guard=2):
     return 10 * math.log10(signal / noise)
 
 
+def pooled_sndr(values_db):
+    """SNDR of several records of one tone, from their noise powers pooled over the records."""
+    values = np.asarray(values_db, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise RecordError("pooling needs one finite SNDR a record")
+    return float(-10 * np.log10(np.mean(10 ** (-values / 10))))
+
+
 def read_bits(path, expected=None):
     """Read a bitstream file: one +1 or -1 a line, '#' comments. A short or garbled file fails."""
     path = Path(path)

@@ -43,10 +43,9 @@ def read_parts(path):
         del values["inoise_total"]
     if not values:
         raise RecordError(f"{path} lists no noise sources; was the .noise run given pts_per_summary?")
-    names = sorted(values)
-    leaves = {name: value for name, value in values.items()
-              if not any(other.startswith(name + ".") or other.startswith(name + "_") for other in names if other != name)}
-    return leaves
+    # drop every source that is a group of others, named as their common prefix
+    groups = {name[:index] for name in values for index, letter in enumerate(name) if letter in "._"}
+    return {name: value for name, value in values.items() if name not in groups}
 
 
 def output_devices(netlist, cell="dac_cell"):

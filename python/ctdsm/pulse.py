@@ -13,12 +13,17 @@ PERIOD = 1 / 5.12e6
 TARGET = 78e-9
 STROBE_DELAY = 78e-9
 FIRST_EDGE = 10e-9
-SPARE_EDGE = FIRST_EDGE + PERIOD
 BITS = 5
 SEARCH_VDD = 1.8
 SEARCH_TEMP = 27
 SAMPLE_AFTER_STROBE = 40e-9
-PROBES = ["v(clk)", "v(strobe)", "v(pulse)", "v(strobe_d)", "v(too_long)", "i(vsupply)", "i(vsummingp)", "i(vsummingn)"]
+CORE_DECK = ROOT / "benches" / "core.sp"
+PROBES = ["v(clk)", "v(strobe)", "v(pulse)", "v(strobe_d)", "v(too_long)", "i(vsupply)", "i(vsummingp)", "i(vsummingn)",
+          "v(xdut.ta)", "v(xdut.tb)"]
+
+# The pulse measured is that of the second cycle, a pulse of a running clock as the trim search judges
+# it. The first pulse after the operating point starts from a state that no later pulse sees.
+MEASURED_CYCLE = 1
 
 
 def code_bits(code):
@@ -55,96 +60,29 @@ def sar(too_long):
     return code, steps
 
 
-def deck(header, netlist, vdd, temp, code, half, stop, edge=FIRST_EDGE, probes=PROBES):
-    """A core run with the bias cell, clock and strobe through kit inverters, and the first integrator as its load."""
-    trim = "\n".join(f"xtrim{bit} ntrim{bit} trim{bit} vdd 0 bench_inverter\nvtrim{bit} ntrim{bit} 0 {vdd * (1 - value)}"
-                     for bit, value in enumerate(code_bits(code)))
-    return f"""* FLRZ core, code {code}, trim_half {half}, {vdd} V, {temp} C
-.include {Path(header).resolve()}
-.include {Path(netlist).resolve()}
-.include {ROOT}/benches/bias_reference.spice
-.include {ROOT}/cells/integ1.spice
-.include {ROOT}/cells/flrz_core.spice
-.temp {temp}
+def edge(cycle):
+    """Time of a rising clock edge, counted from the run's first."""
+    return FIRST_EDGE + cycle * PERIOD
 
-.subckt bench_inverter a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-.ends bench_inverter
 
-* supplies, the bias cell on its own so that the core's current can be read
-vsupply vdd 0 {vdd}
-vbiassupply vddbias 0 {vdd}
-
-* master bias: a reference voltage across a kit resistor, copied into IBIAS
-vref nref 0 {{reference_volts}}
-xref vddbias nref ibias 0 bias_reference
-xbias vddbias 0 ibias ib_ota1 ib_ota2 ib_flrz ib_dac bias
-xota2load ib_ota2 ib_ota2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* clock and strobe with real edges through two kit inverters each
-vclock nclock 0 pulse(0 {vdd} {edge} 0.2n 0.2n {PERIOD / 2 - 0.2e-9} {PERIOD})
-xclock1 nclock clockb vdd 0 bench_inverter
-xclock2 clockb clk vdd 0 bench_inverter
-vstrobe nstrobe 0 pulse(0 {vdd} {edge + STROBE_DELAY} 0.2n 0.2n 20n {PERIOD})
-xstrobe1 nstrobe strobeb vdd 0 bench_inverter
-xstrobe2 strobeb strobe vdd 0 bench_inverter
-
-* decision held at 1, trim code from inverters
-vdata ndata 0 0
-xdata1 ndata d vdd 0 bench_inverter
-xdata2 d db vdd 0 bench_inverter
-{trim}
-xtrimhalf ntrimhalf trim_half vdd 0 bench_inverter
-vtrimhalf ntrimhalf 0 {vdd * (1 - half)}
-
-* first integrator as the DAC's load, inputs at VCM, outputs into the next stage's input resistors;
-* the zero-volt sources read the DAC current
-vcommon ncommon 0 0.9
-rcommon ncommon vcm 100
-vsummingp vgp ngp 0
-vsummingn vgn ngn 0
-vinputp ninputp 0 0.9
-rinputp ninputp inp 100
-vinputn ninputn 0 0.9
-rinputn ninputn inn 100
-xint1 vddbias 0 inp inn ngp ngn outp outn vcm ib_ota1 integ1
-xr2p outp vcm 0 sky130_fd_pr__res_high_po w=1 l=613.6
-xr2n outn vcm 0 sky130_fd_pr__res_high_po w=1 l=613.6
-cwirevgp ngp 0 25f
-cwirevgn ngn 0 25f
-
-* output loads
-cpulse pulse 0 20f
-cstrobe strobe_d 0 20f
-ctoolong too_long 0 20f
-
-xdut vdd 0 clk d db trim4 trim3 trim2 trim1 trim0 trim_half strobe ib_flrz ib_dac vcm vgp vgn pulse strobe_d too_long flrz_core
-
-* Gear integration, because the trapezoidal rule rings in the summing-node currents after each switch edge.
-.options method=gear
-.tran 0.1n {stop}
-.save {' '.join(probes)}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata core.txt {' '.join(probes)}
-.endc
-.end
-"""
+def deck(header, netlist, vdd, temp, code, half, stop):
+    """The core deck of benches/core.sp at one trim code, with trim_half high or low."""
+    parameters = {"vdd": vdd, "stop": stop, "half": int(half), "first_edge": FIRST_EDGE, "period": PERIOD,
+                  "strobe_delay": STROBE_DELAY}
+    parameters |= {f"code{bit}": value for bit, value in enumerate(code_bits(code))}
+    return kit.fill(CORE_DECK, header, netlist, parameters, temp)
 
 
 def stop_time(whole, edge=FIRST_EDGE):
-    """End of a run: one clock period, or just past the strobe's sample when only too_long is needed."""
+    """End of a run: one clock period after edge, or just past the strobe's sample when only too_long is needed."""
     return edge + (PERIOD if whole else STROBE_DELAY + SAMPLE_AFTER_STROBE + 20e-9)
 
 
-def run(header, netlist, folder, vdd, temp, code, half, whole=True, edge=FIRST_EDGE):
-    """Simulate the clock cycle that starts at edge from the core's operating point and return the waveform."""
-    stop = stop_time(whole, edge)
+def run(header, netlist, folder, vdd, temp, code, half, whole=True):
+    """Simulate the core from its operating point up to the measured cycle and return the waveform."""
+    stop = stop_time(whole, edge(MEASURED_CYCLE))
     try:
-        kit.run(deck(header, netlist, vdd, temp, code, half, stop, edge), folder)
+        kit.run(deck(header, netlist, vdd, temp, code, half, stop), folder)
     except RuntimeError as error:
         raise SystemExit(f"pulse: {error}") from None
     return Waveform(Path(folder) / "core.txt", stop=stop)
@@ -207,20 +145,16 @@ def analyse(wave, vdd, whole=True, edge=FIRST_EDGE):
 
 
 def measure(header, netlist, folder, vdd, temp, code, half, whole=True):
-    """Measure the first cycle, or the second when the operating point left the run latch set."""
+    """Width, start delay, too_long and with whole the charge of the pulse in the measured cycle."""
     wave = run(header, netlist, folder, vdd, temp, code, half, whole)
-    if settled(wave, vdd):
-        return analyse(wave, vdd, whole)
-
-    # A bistable latch can rest half set in the operating point and then fire on its own, so
-    # run again with a spare cycle in which that stray pulse ends and the pair resets.
-    print(f"pulse: the operating point set the run latch in {folder}; running again with a spare cycle", flush=True)
-    wave = run(header, netlist, folder, vdd, temp, code, half, whole, SPARE_EDGE)
-    return analyse(wave, vdd, whole, SPARE_EDGE)
+    if not settled(wave, vdd):
+        print(f"pulse: the operating point set the run latch in {folder}; its stray pulse ends before the measured cycle",
+              flush=True)
+    return analyse(wave, vdd, whole, edge(MEASURED_CYCLE))
 
 
 def search(header, netlist, folder, vdd=SEARCH_VDD, temp=SEARCH_TEMP):
-    """Trim search at 27 C and 1.8 V with trim_half held low; returns the final code."""
+    """Trim search at 27 C and 1.8 V with trim_half held low, a code a run; returns the final code."""
     folder = Path(folder)
 
     def too_long(code):
