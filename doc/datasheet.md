@@ -78,45 +78,47 @@ to 3.3% of 78 ns, depending on the corner.
 
 ## Performance
 
-Every figure below comes from the CI run of commit 9ffbb2d (`.ci/run` in a fresh clone, which runs
+Every figure below comes from the CI run of commit 8c670ac (`.ci/run` in a fresh clone, which runs
 `signoff run` on `signoff/ctdsm.toml` and `signoff/flrz_core.toml`). The corners are tt (1.8 V,
 27 C), slow (ss, 1.62 V, -20 C, high resistors and capacitors) and fast (ff, 1.98 V, 100 C, low
 resistors and capacitors). "Extracted core" means that the drawn pulse generator, trim bank and DAC
 cells were simulated from their extracted layout (capacitance only), with the OTAs, quantizer and
 bias cell from their schematics with estimated wire loads. Model figures come from the real-number
-loop model, whose parameters the model bench measures at each corner on the same circuits.
+loop model, whose parameters are measured at each corner on the same circuits.
 
 | Parameter | Limit | Worst | Corner | Range | Source |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS, 20 kHz band, worst of five tones | at least 78 dB | 81.2 dB | slow, 9.9 kHz | 81.2 to 82.0 | model |
-| SNDR, stretch goal | at least 82 dB | 81.2 dB, not met | slow | 81.2 to 82.0 | model |
-| SNDR lost to 200 ps rms clock jitter | at most 1.5 dB | 0.56 dB | slow | 0.25 to 0.56 | model |
-| Model against transistors, DC mean at 0.25 FS | at most 0.5% FS | 0.13% FS | fast | 0.04 to 0.13 | model and transistors |
-| DC error at 0.25 FS (sinc-squared mean of 256 cycles after 64) | at most 1% FS | 0.30% FS | tt | 0.07 to 0.30 | transistors, extracted core |
-| Integrator outputs from either rail | at least 0.2 V | 0.45 V | slow | 0.45 to 0.56 | transistors, extracted core |
-| Start-up after the supply ramp | at most 64 cycles | 11 cycles | slow | 4 to 11 | transistors, extracted core |
+| SNDR at -6 dBFS, 20 kHz band, worst of five tones | at least 78 dB | 81.5 dB | fast, 9.9 kHz | 81.5 to 82.5 | model |
+| SNDR, stretch goal | at least 82 dB | 81.5 dB, not met | fast | 81.5 to 82.5 | model |
+| SNDR lost to 200 ps rms clock jitter, each tone pooled over four seeds | at most 1.5 dB | 0.37 dB | fast | 0.06 to 0.37 | model |
+| Model against transistors, DC mean at 0.25 FS | at most 0.5% FS | 0.097% FS | slow | 0.061 to 0.097 | model and transistors |
+| DC error at 0.25 FS (sinc-squared mean of 256 cycles after 64) | at most 1% FS | 0.34% FS | tt | 0.15 to 0.34 | transistors, extracted core |
+| Integrator outputs from either rail | at least 0.2 V | 0.49 V | slow | 0.49 to 0.57 | transistors, extracted core |
+| Start-up after the supply ramp | at most 64 cycles | 15 cycles | slow | 5 to 15 | transistors, extracted core |
 | Supply power | at most 800 uW at tt | 693 uW | tt | | transistors, extracted core |
 | Phase margin, first integrator, differential | at least 55 deg | 62.5 deg | fast | 62.5 to 76.7 | transistors, extracted DAC cells |
 | Phase margin, first integrator, common mode | at least 55 deg | 63.4 deg | fast | 63.4 to 69.5 | transistors, extracted DAC cells |
 | Phase margin, second integrator, differential | at least 55 deg | 76.7 deg | fast | 76.7 to 78.2 | transistors |
 | Phase margin, second integrator, common mode | at least 55 deg | 68.4 deg | fast | 68.4 to 71.4 | transistors |
 | Input-referred noise, 20 Hz to 20 kHz, 100 C | at most 16 uVrms | 14.9 uVrms | slow, 100 C | 13.4 to 14.9 | .noise estimate, extracted DAC cells |
-| Pulse width after trim, 1.62 to 1.98 V | within 2% of 78 ns | 1.08% | tt | 0.85 to 1.08 | extracted core |
-| The same over 20 mismatch samples | within 2% of 78 ns | 1.50% | tt, sample 2 | 0.46 to 1.50 | extracted core |
-| Pulse width before trim, middle code | reported | 8.1% | tt | 8.1 to 36.4 | extracted core |
-| Spread before trim over the mismatch samples | reported | 8.3% | tt | 7.3 to 8.8 | extracted core |
-| Trimmed width drift to -20 C or 100 C | reported | 4.4% | | 4.36 to 4.46 | extracted core |
-| Charge per pulse, clock duty 40% to 60% | at most 0.5% | 0.088% | fast | 0.035 to 0.088 | extracted core |
+| Pulse width after trim, 1.62 to 1.98 V | within 2% of 78 ns | 1.08% | tt | 0.86 to 1.08 | extracted core |
+| The same over 20 mismatch samples | within 2% of 78 ns | 1.49% | tt, sample 2 | 0.47 to 1.49 | extracted core |
+| Pulse width before trim, middle code 16 with TRIM_HALF low | reported | 34.9% | slow | 7.1 to 34.9 | extracted core |
+| Spread before trim over the mismatch samples | reported | 7.7% | tt | 6.2 to 7.7 | extracted core |
+| Trimmed width drift to -20 C or 100 C | reported | 4.45% | slow | 4.38 to 4.45 | extracted core |
+| Charge per pulse, clock duty 40% to 60% | at most 0.5% | 0.064% | fast | 0.052 to 0.064 | extracted core |
 | Trim search, failed checks | 0 | 0 | | | `trim_sar` testbench in Icarus |
 | Outputs unknown after reset | 0 | 0 | | | `trim_sar` reset test in Icarus |
 | `trim_sar` routing and antenna violations | 0 | 0 | | | stock OpenROAD flow, sky130hd |
 | `trim_sar` worst slack, 5% derate | at least 0 ns | 0.83 ns slow, 0.21 ns fast | | | OpenSTA on the routed block |
 
-The full-scale gain holds over temperature only with the IBIAS source described above; the trimmed
+Every width is that of the second pulse of a running clock, as the trim search judges it. The
+full-scale gain holds over temperature only with the IBIAS source described above; the trimmed
 width itself moves by 4.4% from 27 C to either end. The loop is tonal, so the SNDR at -6 dBFS moves
-by about a decibel from one tone to the next. With the width jitter off the worst tone gains 0.3 to
-1.4 dB. The width jitter is estimated at 10 to 11 ps rms from `.noise` of the pulse generator, since
-ngspice's devices are silent in a transient.
+by about a decibel from one tone to the next. With the width jitter off the worst tone gives 82.7 to
+83.0 dB. The width jitter is estimated at 10 to 11 ps rms from `.noise` of the pulse generator, since
+ngspice's devices are silent in a transient, and the thermal noise that the model adds is that of
+each corner's own temperature.
 
 ## Curves
 
@@ -146,8 +148,8 @@ The drawn core: `dac_cell`, `flrz_pulse` and `trim_bank` side by side (`make lay
 
 ## Power and area
 
-The macro draws 693 uW at tt from 1.8 V, IBIAS counted at VDD (the CI run of commit 9ffbb2d),
-and 861 uW at fast. The core's three drawn leaves hold 65,300 um2 (`dac_cell` 47,309, `flrz_pulse`
+The macro draws 693 uW at tt from 1.8 V, IBIAS counted at VDD (the CI run of commit 8c670ac),
+and 860 uW at fast. The core's three drawn leaves hold 65,300 um2 (`dac_cell` 47,309, `flrz_pulse`
 15,456 and `trim_bank` 2,521 um2, from LVS); the integrators, quantizer and bias cell are not drawn
 yet, so the macro's area is not known. `trim_sar` takes 1,204 um2 of sky130hd cells, routed on a die
 of 62.8 by 62.8 um.
