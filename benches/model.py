@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-from ctdsm import blockruns, kit, measure, model, pulse  # noqa: E402
+from ctdsm import blockruns, kit, loopmeasure, measure, model, pulse  # noqa: E402
 from ctdsm.loopdesign import FULL_SCALE, OSR, CLOCK_HZ  # noqa: E402
 
 SAMPLES = 2**16
@@ -18,7 +18,6 @@ AMPLITUDE = 0.5 * FULL_SCALE
 # tones at -6 dBFS, in cycles of the record: 1.0, 3.7, 7.0, 9.9 and 14.0 kHz
 TONES = (13, 47, 89, 127, 179)
 CLOCK_JITTER = 200e-12
-DC_INPUT = 0.25 * FULL_SCALE
 SEED = 1
 WORKERS = 2
 
@@ -55,17 +54,15 @@ def model_runs(handle, parameters, folder):
         quiet = tone_runs(pool, handle, parameters, folder, "no_width_jitter", noise=True, width_jitter=False)
         jittered = {seed: tone_runs(pool, handle, parameters, folder, "clock_jitter", seed, noise=True,
                                     width_jitter=True, sigma_clock=CLOCK_JITTER) for seed in JITTER_SEEDS}
-        stimulus = model.Stimulus(dc=DC_INPUT, samples=measure.SETTLING + measure.RECORD, noise=True,
-                                  width_jitter=True, seed=SEED)
-        dc = pool.submit(model.run, handle, parameters, stimulus, folder / "dc")
+        dc = pool.submit(loopmeasure.model_dc_mean, handle, parameters, folder / "dc")
         runs = [*quiet.values(), dc] + [future for seeds in (full, jittered) for runs in seeds.values()
                                         for future in runs.values()]
         concurrent.futures.wait(runs)
     full = {seed: sndr_of(runs, f"full, seed {seed}") for seed, runs in full.items()}
     jittered = {seed: sndr_of(runs, f"clock_jitter, seed {seed}") for seed, runs in jittered.items()}
     quiet = sndr_of(quiet, "no_width_jitter")
-    mean = measure.sinc2_mean(dc.result()[0]) * FULL_SCALE
-    print(f"model: DC input {DC_INPUT} V, sinc2 mean {mean:.5f} V", flush=True)
+    mean = dc.result() * FULL_SCALE
+    print(f"model: DC input {loopmeasure.DC_INPUT} V, sinc2 mean {mean:.5f} V", flush=True)
     return full, quiet, jittered, mean
 
 

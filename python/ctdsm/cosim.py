@@ -143,8 +143,7 @@ def bridge_ports(path):
 
 def deck(header, netlist, vdd, temp, cycles):
     """The search deck of benches/trim_search.sp for a run of the given number of cycles."""
-    parameters = {"vdd": vdd, "stop": record_end(cycles), "reset_at": reset_end(), "first_edge": pulse.FIRST_EDGE,
-                  "period": pulse.PERIOD, "strobe_delay": pulse.STROBE_DELAY}
+    parameters = {"vdd": vdd, "stop": record_end(cycles), "reset_at": reset_end()} | pulse.FIXTURE
     return kit.fill(SEARCH_DECK, header, netlist, parameters, temp)
 
 

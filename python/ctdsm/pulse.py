@@ -21,6 +21,9 @@ CORE_DECK = ROOT / "benches" / "core.sp"
 PROBES = ["v(clk)", "v(strobe)", "v(pulse)", "v(strobe_d)", "v(too_long)", "i(vsupply)", "i(vsummingp)", "i(vsummingn)",
           "v(xdut.ta)", "v(xdut.tb)"]
 
+# timing of the testbench in benches/core_fixture.spice, which every core deck includes
+FIXTURE = {"first_edge": FIRST_EDGE, "period": PERIOD, "strobe_delay": STROBE_DELAY}
+
 # The pulse measured is that of the second cycle, a pulse of a running clock as the trim search judges
 # it. The first pulse after the operating point starts from a state that no later pulse sees.
 MEASURED_CYCLE = 1
@@ -67,8 +70,7 @@ def edge(cycle):
 
 def deck(header, netlist, vdd, temp, code, half, stop):
     """The core deck of benches/core.sp at one trim code, with trim_half high or low."""
-    parameters = {"vdd": vdd, "stop": stop, "half": int(half), "first_edge": FIRST_EDGE, "period": PERIOD,
-                  "strobe_delay": STROBE_DELAY}
+    parameters = {"vdd": vdd, "stop": stop, "half": int(half)} | FIXTURE
     parameters |= {f"code{bit}": value for bit, value in enumerate(code_bits(code))}
     return kit.fill(CORE_DECK, header, netlist, parameters, temp)
 
