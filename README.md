@@ -50,7 +50,7 @@ corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high resistors and capaci
 | Model against transistors, DC mean at 0.25 FS | at most 0.5% FS | 0.097% FS | slow | model and transistors |
 | DC error at 0.25 FS, at tt and at every corner | at most 1% FS | 0.34% FS | tt | transistors, extracted core |
 | Integrator outputs from either rail, at tt and at every corner | at least 0.2 V | 0.49 V | slow | transistors, extracted core |
-| Start-up after the supply ramp | at most 64 cycles | 15 cycles | slow | transistors, extracted core |
+| Start-up after a 2 us supply ramp (common modes within 20 mV, full-width pulses) | at most 64 cycles | 15 cycles | slow | transistors, extracted core |
 | Supply power at tt | at most 800 uW | 693 uW | tt | transistors, extracted core |
 | Phase margin, first integrator, differential | at least 55 deg | 62.5 deg | fast | transistors, extracted DAC cells |
 | Phase margin, first integrator, common mode | at least 55 deg | 63.4 deg | fast | transistors, extracted DAC cells |
@@ -60,7 +60,7 @@ corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high resistors and capaci
 | Pulse width after trim, 1.62 to 1.98 V | within 2% | 1.08% | tt | extracted core |
 | The same over 20 mismatch samples | within 2% | 1.49% | tt, sample 2 | extracted core |
 | Pulse width before trim, middle code | reported | 34.9% | slow | extracted core |
-| Spread before trim over the mismatch samples | reported | 7.7% | tt | extracted core |
+| Spread before trim over the 20 mismatch samples | reported | 1.5% (6.2 to 7.7% from 78 ns) | tt | extracted core |
 | Trimmed width drift to -20 C or 100 C | reported | 4.45% | slow | extracted core |
 | Charge per pulse, clock duty 40% to 60% | at most 0.5% | 0.064% | fast | extracted core (both configurations) |
 | Codes spare at either end of the bank, corners and samples | at least 2 | 4 | slow | extracted core |

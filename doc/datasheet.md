@@ -21,7 +21,7 @@ in production by a 5-bit capacitor bank, through the separate digital block `tri
 | IBIAS | bias input | 10 uA into the macro at 27 C | Master bias (see below) |
 | CLK | input | 5.12 MHz, 40 to 60% duty | Sample clock; only its rising edge is used |
 | TRIM[4:0], TRIM_HALF | input | CMOS | Pulse-width trim code and the half-LSB unit, from `trim_sar` |
-| STROBE | input | CMOS | Trim strobe, 78 ns after CLK rises, during the trim only |
+| STROBE | input | CMOS | Trim strobe, a pulse 20 ns wide that rises 78 ns after CLK rises, during the trim only |
 | DOUT | output | CMOS | Bitstream: high is +FS, valid from the pulse's start until the next rising CLK edge |
 | PULSE, STROBE_D | output | CMOS | The DAC pulse and the strobe after its replica delay, for observation |
 | TOO_LONG | output | CMOS | PULSE sampled by STROBE_D inside the core: high when the pulse is longer than 78 ns |
@@ -66,7 +66,8 @@ The trim is made once, at 27 C and 1.8 V, with the clock running.
 
 1. Hold RST_N high and FUSE at any value, and apply the clock.
 2. Raise TRIM_EN. `trim_sar` sets TRIM_HALF low and starts the search from the MSB.
-3. Place a STROBE pulse 78 ns after each rising CLK edge, for as long as TRIM_EN is high.
+3. Place a STROBE pulse 20 ns wide 78 ns after each rising CLK edge, for as long as TRIM_EN is high.
+   A much shorter pulse can be lost in the strobe replica's start delay, and the search then fails.
 4. Wait for DONE. The search takes 11 clock cycles (two for each of the five bits and one to start),
    about 2.2 us.
 5. Read CODE[4:0] while DONE is high.
@@ -94,7 +95,7 @@ loop model, whose parameters are measured at each corner on the same circuits.
 | Model against transistors, DC mean at 0.25 FS | at most 0.5% FS | 0.097% FS | slow | 0.061 to 0.097 | model and transistors |
 | DC error at 0.25 FS (sinc-squared mean of 256 cycles after 64) | at most 1% FS | 0.34% FS | tt | 0.15 to 0.34 | transistors, extracted core |
 | Integrator outputs from either rail | at least 0.2 V | 0.49 V | slow | 0.49 to 0.57 | transistors, extracted core |
-| Start-up after the supply ramp | at most 64 cycles | 15 cycles | slow | 5 to 15 | transistors, extracted core |
+| Start-up after a 2 us supply ramp (common modes within 20 mV, full-width pulses) | at most 64 cycles | 15 cycles | slow | 5 to 15 | transistors, extracted core |
 | Supply power | at most 800 uW at tt | 693 uW | tt | | transistors, extracted core |
 | Phase margin, first integrator, differential | at least 55 deg | 62.5 deg | fast | 62.5 to 76.7 | transistors, extracted DAC cells |
 | Phase margin, first integrator, common mode | at least 55 deg | 63.4 deg | fast | 63.4 to 69.5 | transistors, extracted DAC cells |
@@ -104,13 +105,16 @@ loop model, whose parameters are measured at each corner on the same circuits.
 | Pulse width after trim, 1.62 to 1.98 V | within 2% of 78 ns | 1.08% | tt | 0.86 to 1.08 | extracted core |
 | The same over 20 mismatch samples | within 2% of 78 ns | 1.49% | tt, sample 2 | 0.47 to 1.49 | extracted core |
 | Pulse width before trim, middle code 16 with TRIM_HALF low | reported | 34.9% | slow | 7.1 to 34.9 | extracted core |
-| Spread before trim over the mismatch samples | reported | 7.7% | tt | 6.2 to 7.7 | extracted core |
+| Spread before trim over the 20 mismatch samples | reported | 1.5% (6.2 to 7.7% from 78 ns) | tt | | extracted core |
 | Trimmed width drift to -20 C or 100 C | reported | 4.45% | slow | 4.38 to 4.45 | extracted core |
 | Charge per pulse, clock duty 40% to 60% | at most 0.5% | 0.064% | fast | 0.052 to 0.064 | extracted core |
 | Trim search, failed checks | 0 | 0 | | | `trim_sar` testbench in Icarus |
 | Outputs unknown after reset | 0 | 0 | | | `trim_sar` reset test in Icarus |
 | `trim_sar` routing and antenna violations | 0 | 0 | | | stock OpenROAD flow, sky130hd |
 | `trim_sar` worst slack, 5% derate | at least 0 ns | 0.83 ns slow, 0.21 ns fast | | | OpenSTA on the routed block |
+
+DOUT is valid only once the DAC current has settled, 6.6 us after the start of the ramp at slow, so
+discard the first 64 cycles after power-up, as the DC row does.
 
 Every width is that of the second pulse of a running clock, as the trim search judges it. The
 full-scale gain holds over temperature only with the IBIAS source described above; the trimmed
