@@ -113,7 +113,8 @@ loop model, whose parameters are measured at each corner on the same circuits.
 | `trim_sar` routing and antenna violations | 0 | 0 | | | stock OpenROAD flow, sky130hd |
 | `trim_sar` worst slack, 5% derate | at least 0 ns | 0.83 ns slow, 0.21 ns fast | | | OpenSTA on the routed block |
 
-DOUT is valid only once the DAC current has settled, 6.6 us after the start of the ramp at slow, so
+DOUT is valid only once the DAC current has settled, 6.6 us after the start of the ramp at slow (from
+the bias and DAC cell transients of `doc/failures/flrz-dac-startup.md`, not from the CI run), so
 discard the first 64 cycles after power-up, as the DC row does.
 
 Every width is that of the second pulse of a running clock, as the trim search judges it. The
